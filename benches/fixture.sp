@@ -1,0 +1,31 @@
+* Bench sources around the converter
+.param csensor=5p ramp=0 tramp=5u refsel=0
+
+* supplies, ramping from zero over tramp where ramp=1
+VDD vdd 0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
+VSS vss 0 0
+VLOAD vload 0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
+
+* reference voltage through 200 Ohm
+VREFSRC vrefsrc 0 PWL(0 {vref*(1-ramp)} {tramp} {vref})
+RREF vrefsrc vref 200
+
+* reference current, shunted by 100 MOhm and 1 pF to VSS
+IREFSRC vss iref {iref}
+RIREF iref vss 100meg
+CIREF iref vss 1p
+
+* sensor, ideal, 0.5 pF from each pin
+CSENSE csn csp {csensor}
+CPINN csn vss 0.5p
+CPINP csp vss 0.5p
+
+* production select, held through 1 kOhm
+VREFSEL refselsrc 0 PWL(0 {refsel*vdd*(1-ramp)} {tramp} {refsel*vdd})
+RREFSEL refselsrc refsel 1k
+
+XDUT vdd vss vref iref csn csp refsel osc capfreq
+
+* OSC load, a kit inverter with the devices of sky130_fd_sc_hd__inv_1
+XLOADN oscb osc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XLOADP oscb osc vload vload sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

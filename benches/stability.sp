@@ -1,0 +1,62 @@
+Stability: integrator loop gain with AOUT held at 0.3, 0.6 and 0.9 V
+.include ../cells/capfreq.spice
+.param cfb=5p level=0.6
+
+* bench sources as in the converter's fixture
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VREFSRC vrefsrc 0 {vref}
+RREF vrefsrc vref 200
+IREFSRC vss iref {iref}
+RIREF iref vss 100meg
+CIREF iref vss 1p
+
+* the converter's blocks, with the switch gates on bench sources in the state that goes with the level:
+* OUT high after the upper crossing (0.6 and 0.9 V), low after the lower one (0.3 V)
+XBIAS vdd vss iref iup idn ibamp ibcmp bias_mirror
+XAMP vdd vss vmid ampinn aout ibamp integrator_amp
+XCMP vdd vss aout vth ibcmp cmpout cmpoutb comparator
+XLADDER vref vss ch chb vth vmid threshold_ladder
+XSTEER vdd vss iup idn iforce ch chb steering
+XMUX vdd vss iforce inn csn aout vss cap_mux
+VCH chsrc 0 {level > 0.45 ? vdd : 0}
+RCH chsrc ch 1k
+VCHB chbsrc 0 {level > 0.45 ? 0 : vdd}
+RCHB chbsrc chb 1k
+Ccmpout cmpout vss 30f
+Ccmpoutb cmpoutb vss 30f
+
+* the top level's estimated wire loads
+Cw_aout aout vss 20f
+Cw_inn inn vss 10f
+Cw_iforce iforce vss 10f
+Cw_vth vth vss 10f
+Cw_vmid vmid vss 10f
+
+* sensor as the feedback capacitor, 0.5 pF from each pin
+CSENSE csn aout {cfb}
+CPINN csn vss 0.5p
+CPINP aout vss 0.5p
+
+* Loop broken at the amplifier's inverting input. LRETURN closes the sense path at DC only,
+* and LHOLD with VHOLD makes the amplifier a follower at DC with AOUT at the level.
+LRETURN inn ampinn 1G
+LHOLD aout hold 1G
+VHOLD hold ampinn {level-0.6}
+VINJECT inject 0 dc 0 ac 1
+CINJECT inject ampinn 1
+
+.control
+set num_threads=1
+set wr_singlescale
+foreach level 0.3 0.6 0.9
+  alterparam level=$level
+  reset
+  ac dec 40 1k 1G
+  let loop = -v(inn)/v(ampinn)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  wrdata stability_{$level}.txt loop_db loop_deg
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Capacitance-to-period converter: measurement, sizing and model code."""

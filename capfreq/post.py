@@ -1,0 +1,157 @@
+"""Post steps of the benches: figures from the waveforms a deck wrote in its run folder."""
+
+import os
+import sys
+
+import numpy as np
+
+from .period import WaveformError, average_over_periods, crossings, load, periods, settled_period
+
+LINEARITY_PF = [2, 4, 6, 8, 10]
+DRIFT_TEMPS = [-40, 0, 27, 55, 85]
+SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
+SETTLED_WITHIN = 0.01
+HOLD_LEVELS = ["0.3", "0.6", "0.9"]
+
+
+def nonlinearity_pct(capacitance, period):
+    """Largest deviation from the least-squares line, in % of the span T(max C) - T(min C)."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    period = np.asarray(period, dtype=float)
+    if capacitance.size < 3 or capacitance.size != period.size:
+        raise ValueError("need three or more capacitance and period pairs")
+    slope, offset = np.polyfit(capacitance, period, 1)
+    residual = period - (slope * capacitance + offset)
+    span = period[np.argmax(capacitance)] - period[np.argmin(capacitance)]
+    if span <= 0:
+        raise ValueError("period does not rise with capacitance")
+    return float(np.max(np.abs(residual)) / span * 100)
+
+
+def drift_ppm_per_c(temperature, period, reference=27):
+    """Box method: (largest - smallest period) / period at the reference temperature / span."""
+    temperature = list(temperature)
+    if reference not in temperature:
+        raise ValueError(f"no period at {reference} C")
+    period = np.asarray(period, dtype=float)
+    span = max(temperature) - min(temperature)
+    return float((period.max() - period.min()) / period[temperature.index(reference)] / span * 1e6)
+
+
+def startup_time(time, value, level, within=SETTLED_WITHIN, count=2):
+    """End of the first full period within `within` of the settled period, and that period."""
+    settled = settled_period(time, value, level, count=count)
+    edges = crossings(time, value, level, rising=True)
+    for start, stop in zip(edges, edges[1:]):
+        if abs((stop - start) - settled) <= within * settled:
+            return float(stop), settled
+    raise WaveformError("no period settles")
+
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Unity-gain frequency and phase margin of a loop gain given in dB and continuous degrees."""
+    frequency, gain_db, phase_deg = (np.asarray(x, dtype=float) for x in (frequency, gain_db, phase_deg))
+    if gain_db[0] <= 0:
+        raise ValueError(f"loop gain {gain_db[0]:.1f} dB at {frequency[0]:.3g} Hz: no crossover to find")
+    if not -135 < phase_deg[0] < 45:
+        raise ValueError(f"loop phase {phase_deg[0]:.0f} deg at {frequency[0]:.3g} Hz: the loop sign is wrong")
+    below = np.nonzero(gain_db <= 0)[0]
+    if below.size == 0:
+        raise ValueError("the loop gain never falls to 0 dB")
+    k = below[0]
+    fraction = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+    log_f = np.log10(frequency[k - 1]) + fraction * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))
+    phase = phase_deg[k - 1] + fraction * (phase_deg[k] - phase_deg[k - 1])
+    return float(10 ** log_f), float(180 + phase)
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return folder
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def conversion():
+    vdd = corner_vdd()
+    time, osc, supply = load(os.path.join(run_dir(), "conversion.txt"), columns=2)
+    period = settled_period(time, osc, vdd / 2)
+    figure("period_us", period * 1e6)
+    figure("supply_power_uw", -average_over_periods(time, osc, supply, vdd / 2) * vdd * 1e6)
+
+
+def settled_periods(files, vdd):
+    """Settled period of each waveform file, printed in us under its own name."""
+    found = []
+    for name, file in files:
+        time, osc = load(os.path.join(run_dir(), file))
+        found.append(settled_period(time, osc, vdd / 2))
+        figure(f"period_{name}_us", found[-1] * 1e6)
+    return found
+
+
+def linearity():
+    files = [(f"{picofarads}p", f"linearity_{picofarads}p.txt") for picofarads in LINEARITY_PF]
+    found = settled_periods(files, corner_vdd())
+    figure("nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
+
+
+def supply():
+    low = settled_periods([("low", "supply_low.txt")], SUPPLY_LOW)[0]
+    high = settled_periods([("high", "supply_high.txt")], SUPPLY_HIGH)[0]
+    figure("period_change_pct", abs(high - low) / low * 100)
+
+
+def drift():
+    files = [(f"{temp}c".replace("-", "m"), f"drift_{temp}.txt") for temp in DRIFT_TEMPS]
+    found = settled_periods(files, corner_vdd())
+    figure("drift_ppm_per_c", drift_ppm_per_c(DRIFT_TEMPS, found))
+
+
+def startup():
+    vdd = corner_vdd()
+    time, osc = load(os.path.join(run_dir(), "startup.txt"))
+    end, settled = startup_time(time, osc, vdd / 2)
+    figure("settled_period_us", settled * 1e6)
+    figure("startup_us", end * 1e6)
+
+
+def stability():
+    margins = []
+    for level in HOLD_LEVELS:
+        frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{level}.txt"), columns=2)
+        crossover, margin = phase_margin(frequency, gain_db, phase_deg)
+        margins.append(margin)
+        name = level.replace(".", "p")
+        figure(f"phase_margin_{name}_deg", margin)
+        figure(f"crossover_{name}_mhz", crossover / 1e6)
+        figure(f"loop_gain_{name}_db", gain_db[0])
+    figure("phase_margin_deg", min(margins))
+
+
+STEPS = {"conversion": conversion, "linearity": linearity, "supply": supply, "drift": drift, "startup": startup,
+         "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in STEPS:
+        raise SystemExit(f"usage: python3 -m capfreq.post {{{','.join(STEPS)}}}")
+    try:
+        STEPS[argv[0]]()
+    except (WaveformError, ValueError) as error:
+        raise SystemExit(f"{argv[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,1 @@
+"""Potential-distribution sizing of the converter's blocks."""

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from capfreq.period import WaveformError
+from capfreq.post import HOLD_LEVELS, drift_ppm_per_c, nonlinearity_pct, phase_margin, stability, startup_time
+
+from test_period import VDD, square
+
+CAPACITANCE = [2, 4, 6, 8, 10]
+
+
+def test_straight_line_has_no_nonlinearity():
+    period = [0.6 * c + 0.05 for c in CAPACITANCE]
+    assert nonlinearity_pct(CAPACITANCE, period) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [0, 2, 4])
+def test_nonlinearity_finds_the_worst_point(index):
+    period = np.array([0.6 * c for c in CAPACITANCE])
+    period[index] += 0.048
+    slope, offset = np.polyfit(CAPACITANCE, period, 1)
+    worst = np.max(np.abs(period - (slope * np.array(CAPACITANCE) + offset)))
+    span = period[-1] - period[0]
+    assert nonlinearity_pct(CAPACITANCE, period) == pytest.approx(worst / span * 100, rel=1e-9)
+    assert 0.3 < nonlinearity_pct(CAPACITANCE, period) < 1.0
+
+
+def test_nonlinearity_needs_rising_periods():
+    with pytest.raises(ValueError):
+        nonlinearity_pct(CAPACITANCE, [5, 4, 3, 2, 1])
+    with pytest.raises(ValueError):
+        nonlinearity_pct([2, 4], [1.2, 2.4])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_box_method(order):
+    temperature = [-40, 0, 27, 55, 85][::order]
+    period = np.array([3.000, 3.003, 3.006, 3.009, 3.0225][::order])
+    assert drift_ppm_per_c(temperature, period) == pytest.approx(0.0225 / 3.006 / 125 * 1e6, rel=1e-9)
+
+
+def test_drift_needs_the_reference():
+    with pytest.raises(ValueError):
+        drift_ppm_per_c([-40, 85], [3.0, 3.1])
+
+
+def test_startup_after_a_long_first_period():
+    time, value = square(3.0e-6, 1.5e-6, cycles=8)
+    stretched = np.where(time < 6e-6, time / 2, time - 3e-6)
+    end, settled = startup_time(stretched, value, VDD / 2)
+    assert settled == pytest.approx(3.0e-6, rel=1e-4)
+    assert end == pytest.approx(7.5e-6, rel=1e-3)
+
+
+def test_startup_of_a_flat_output_fails():
+    time = np.linspace(0, 40e-6, 4000)
+    with pytest.raises(WaveformError):
+        startup_time(time, np.zeros_like(time), VDD / 2)
+
+
+def two_pole_loop(gain, first_pole, second_pole):
+    frequency = np.logspace(3, 9, 601)
+    loop = gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
+    return frequency, 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop))), loop
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency, gain_db, phase_deg, loop = two_pole_loop(1e4, 1e3, 30e6)
+    crossover, margin = phase_margin(frequency, gain_db, phase_deg)
+    exact = frequency[np.argmin(np.abs(np.abs(loop) - 1))]
+    assert crossover == pytest.approx(exact, rel=0.02)
+    expected = 180 - np.degrees(np.arctan(crossover / 1e3) + np.arctan(crossover / 30e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 55 < margin < 75
+
+
+def test_phase_margin_rejects_an_inverted_loop():
+    frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 30e6)
+    with pytest.raises(ValueError):
+        phase_margin(frequency, gain_db, phase_deg - 180)
+
+
+def test_phase_margin_needs_a_crossover():
+    frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 30e6)
+    with pytest.raises(ValueError):
+        phase_margin(frequency[:200], gain_db[:200], phase_deg[:200])
+    with pytest.raises(ValueError):
+        phase_margin(frequency, gain_db - 100, phase_deg)
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst):
+    for index, level in enumerate(HOLD_LEVELS):
+        second = 10e6 if index == worst else 60e6
+        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second)
+        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in HOLD_LEVELS]
+    assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins))
+    assert min(margins) == pytest.approx(margins[worst])
