@@ -1,6 +1,6 @@
 Stability: integrator loop gain with AOUT held at 0.3, 0.6 and 0.9 V
 .include ../cells/capfreq.spice
-.param cfb=5p level=0.6
+.param cfb=5p level=0.6 refsel=0
 
 * bench sources as in the converter's fixture
 VDD vdd 0 {vdd}
@@ -18,7 +18,8 @@ XAMP vdd vss vmid ampinn aout ibamp integrator_amp
 XCMP vdd vss aout vth ibcmp cmpout cmpoutb comparator
 XLADDER vref vss ch chb vth vmid threshold_ladder
 XSTEER vdd vss iup idn iforce ch chb steering
-XMUX vdd vss iforce inn csn aout vss cap_mux
+XMUX vdd vss iforce inn csn aout refsel cap_mux
+VREFSEL refsel 0 {refsel*vdd}
 VCH chsrc 0 {level > 0.45 ? vdd : 0}
 RCH chsrc ch 1k
 VCHB chbsrc 0 {level > 0.45 ? 0 : vdd}
@@ -58,5 +59,15 @@ foreach level 0.3 0.6 0.9
   let loop_deg = 180/pi*cph(loop)
   wrdata stability_{$level}.txt loop_db loop_deg
 end
+
+* the on-chip reference in place of the sensor, which leaves less capacitance on INN
+alterparam level=0.6
+alterparam refsel=1
+reset
+ac dec 40 1k 1G
+let loop = -v(inn)/v(ampinn)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+wrdata stability_reference.txt loop_db loop_deg
 .endc
 .end

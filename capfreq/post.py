@@ -11,7 +11,7 @@ LINEARITY_PF = [2, 4, 6, 8, 10]
 DRIFT_TEMPS = [-40, 0, 27, 55, 85]
 SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 SETTLED_WITHIN = 0.01
-HOLD_LEVELS = ["0.3", "0.6", "0.9"]
+STABILITY_CASES = ["0.3", "0.6", "0.9", "reference"]
 
 
 def nonlinearity_pct(capacitance, period):
@@ -129,7 +129,7 @@ def startup():
 
 def stability():
     margins = []
-    for level in HOLD_LEVELS:
+    for level in STABILITY_CASES:
         frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{level}.txt"), columns=2)
         crossover, margin = phase_margin(frequency, gain_db, phase_deg)
         margins.append(margin)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from capfreq.period import WaveformError
-from capfreq.post import HOLD_LEVELS, drift_ppm_per_c, nonlinearity_pct, phase_margin, stability, startup_time
+from capfreq.post import STABILITY_CASES, drift_ppm_per_c, nonlinearity_pct, phase_margin, stability, startup_time
 
 from test_period import VDD, square
 
@@ -88,15 +88,15 @@ def test_phase_margin_needs_a_crossover():
         phase_margin(frequency, gain_db - 100, phase_deg)
 
 
-@pytest.mark.parametrize("worst", [0, 2])
+@pytest.mark.parametrize("worst", [0, 3])
 def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst):
-    for index, level in enumerate(HOLD_LEVELS):
+    for index, level in enumerate(STABILITY_CASES):
         second = 10e6 if index == worst else 60e6
         frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second)
         np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in HOLD_LEVELS]
+    margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in STABILITY_CASES]
     assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins))
     assert min(margins) == pytest.approx(margins[worst])

@@ -54,7 +54,12 @@ class Device:
         return self.resistance > 0
 
     def terminals(self):
-        drain = self.source + SWITCH_VDS if self.is_switch else self.drain
+        if not self.is_switch:
+            drain = self.drain
+        elif self.kind == "pfet":
+            drain = self.source - SWITCH_VDS
+        else:
+            drain = self.source + SWITCH_VDS
         return drain, self.gate, self.source, self.bulk
 
 
@@ -164,7 +169,7 @@ def size_block(block, devices, workdir=None):
             device.width = math.nan
             device.below_minimum = True
 
-    by_name = {device.name: device for device in devices}
+    by_name = {device.name: device for device in swept}
     for device in devices:
         if device.same_as:
             device.width = by_name[device.same_as].width

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that was kept.
+
+## bias_mirror
+
+**Sizing sweep stopped by the model check.** An nfet_01v8 at L = 20 um fails the kit's model check (Pclm not
+positive) at the sweep's first width of 0.42 um, and since every device of a block is swept in one deck the
+whole block stopped. The NMOS mirror units were set to L = 18 um, where the check passes.
+
+**Matching area out of reach at the planned IREF potential.** With the IREF pin preset at 0.85 V (0.24 V of
+overdrive) the sweep gave about 4 um at L = 18 um, far under the 200 um2 that NMOS mirror matching needs. The
+IREF preset was lowered to 0.73 V (0.12 V of overdrive), which gives W = 11.13 um at L = 18 um.
+
+**IDN output resistance under 200 MOhm.** The first cut, with 0.2 V of cascode overdrive and its cascode gate
+from a plain diode, gave 169 MOhm at tt and 70 MOhm at ff_hot. The cascode gate stayed near 1.15 V over
+corners, so the cascode's source rose and the cascode sat at its knee with IDN at 0.5 to 0.6 V. The cascode
+overdrive was lowered and its gate now comes from a replica stack (a diode copy of the cascode on a triode
+device), which tracks the cascode's Vgs. IDN's output resistance is now 948 MOhm or more at every corner.
+
+**PMOS reference cascode near triode at ff_hot.** XMPC1 had 0.13 V across it, because the low-Vt PMOS has
+|Vt| of about 0.26 V at ff_hot. The preset Vsd of the PMOS units was lowered from 0.30 to 0.20 V.
+
+**Zero-current state.** The NMOS cascode gate is held up by a PMOS whose own gate needs the cascode to conduct,
+so the mirror has a state with no current. A follower from VDD with its gate on IREF (XMS) pulls the cascode
+gate up while IREF is high and is off in operation.
+
+## integrator_amp
+
+**Headroom fault in the second stage.** With the first-stage drains preset at 0.65 V, the second-stage NMOS
+(XM6) needed 186 um at L = 0.5 um, because nfet_01v8 has a threshold near 0.70 V at ss, -40 C and 0.65 V
+leaves it in weak inversion. Its gate capacitance would have pulled the third pole under the crossover. The
+drains were moved to 0.75 V, which gives XM6 20.14 um and still leaves 0.62 V across the input pair.
+
+**No nulling resistance for every corner.** A transmission gate led by its NMOS changed from 63 kOhm to
+8.4 kOhm per um between ss_cold and ff_hot, because the NMOS runs near threshold at ss_cold. The low-Vt PMOS,
+with its n-well on its own terminal, now carries the conductance, and the NMOS is kept minimal.
+
+**Phase margin fell with less parasitic on INN.** The first cut (about 21 kOhm and 0.29 pF) kept 61 deg with
+1.5 pF on INN, but fell to 54 deg at ss_cold with 0.55 pF and to 47 to 51 deg with the real mux, because beta
+rises and the nulling zero pushes the crossover towards 100 MHz. The nulling resistance was cut to about
+16 kOhm at ss_cold and the Miller capacitor raised to 0.32 pF.
+
+**DC gain under 60 dB at ff_hot.** With the input pair at L = 1 um the gain was 59.1 to 60.3 dB at ff_hot with
+AOUT at 0.3 V, set by the pair's output conductance. The pair was lengthened to 1.5 um (61.4 dB).
+
+**Loop crossover short of its budget.** The delay budget assumes beta GBW of 45 MHz at tt with 5 pF. The first
+cut reaches 22.8 MHz, limited by the second stage's gm (about 0.8 mS at 50 uA) against about 2.3 pF of load. A
+trial with 100 uA in the second stage reached only 31.6 MHz. The loop term 4/(beta wu) is then about 28 ns a
+period instead of 14 ns. It is left as it is, and its share of the period error and drift is tracked in the
+conversion and drift benches.
+
+**IREF ran away at power-up.** The first start-up run stopped at 0.85 us with "timestep too small". The bench
+current is present before the supply, and with the NMOS cascode gate still low the reference cascode is off,
+so the IREF pin charged towards 200 V on its 100 MOhm shunt. An NMOS clamp from IREF to VDD (XMC) now holds the
+pin one threshold above the supply until the mirror conducts. It is off in operation.
+
+## Benches
+
+**False glitches on OSC.** The first linearity run at tt gave 1.25 us at 4 pF and 3.06 us at 10 pF, because
+OSC showed 3 ns runt pulses at some upper crossings. The saved waveforms showed OSC and VTH alternating in sign
+from one time step to the next, the mark of trapezoidal integration ringing on the comparator's slow edge. The
+configuration now sets Gear integration for every bench, and the same run gives 2.48 and 6.11 us with clean
+edges.
