@@ -22,29 +22,32 @@ made, its result is in the block-run record or in the sign-off report.
      - serious
      - Period equation with 2 (t_up + t_dn). Delay budget of 40 ns a period at typical, with a 24 uA
        comparator tail and gain ahead of the push-pull stage.
-     - ``make comparator-ramp`` (0.2, 0.4 and 1 V/us, -40, 27 and 85 C at tt), the conversion and drift benches
+     - ``make comparator-ramp`` (0.2, 0.4 and 1 V/us, -40, 27 and 85 C at tt): t_up 6.3 ns and t_dn 6.2 ns at
+       tt on 0.4 V/us. In the loop the delay was longer until the tap hold capacitors and the OUTB-first output
+       went in. The conversion bench gives 3.056 us at tt and the drift bench 33 ppm/C
    * - 2
      - A switch that passes 0.9 V is nearly off at ss, -40 C, 1.62 V. On the output side of the capacitors it
        would put a pole inside the integrator loop, and a stability run at 0.6 V alone would miss it.
      - fatal
      - Mux on the virtual-ground side, where every mux switch passes 0.6 V. The 0.9 V threshold goes through a
        low-Vt PMOS with its n-well on the tap. Switches sized at the voltage they pass at ss_cold.
-     - stability bench with AOUT held at 0.3, 0.6 and 0.9 V, 2 and 10 pF, every corner; ``make
-       threshold-check`` prints VTH before each upper crossing at ss_cold
+     - stability bench with AOUT held at 0.3, 0.6 and 0.9 V, 2 and 10 pF, every corner: least margin 73 deg at
+       ff_hot with 10 pF. ``make threshold-check`` at ss_cold: VTH is 0.8988 V before each upper crossing
    * - 3
-     - With the standard PMOS (|Vt| near 1.13 V at ss_cold) the PMOS mirror stack does not fit in 1.62 V and
+     - With the standard PMOS (threshold magnitude near 1.13 V at ss_cold) the PMOS mirror stack does not fit in 1.62 V and
        IUP sags.
      - fatal
      - Every PMOS is pfet_01v8_lvt. Low-Vt mirror devices of at least 1,000 um2 for matching.
-     - ``make mirror-check`` at ss_cold with real loads (currents and cascode Vds); the supply bench prints
-       V(IUP)
+     - ``make mirror-check`` at ss_cold with real loads: every output 1.993 uA, the least cascode Vds 0.32 V
+       (NMOS) and 0.63 V (PMOS). The supply bench prints V(IUP) at both supplies
    * - 4
      - Runs too short to show their figure: production at ss_cold ends before done, start-up leaves no settled
        period to compare with, and one drift run cannot change temperature inside a transient.
      - serious
      - Start-up runs 40 us and prints the settled period it compares with. Drift is five transients, one a
        temperature. Production runs 100 us and fails without done.
-     - startup and drift benches; the production bench comes with the test logic and is listed as pending
+     - startup bench (settled period 3.050 to 3.058 us, start-up 11.5 to 13.8 us) and drift bench; the
+       production bench comes with the test logic and is listed as pending
    * - 5
      - A start pulse of one clock is seen by an oscillator edge only a few percent of the time.
      - serious

@@ -18,8 +18,8 @@ corners, so the cascode's source rose and the cascode sat at its knee with IDN a
 overdrive was lowered and its gate now comes from a replica stack (a diode copy of the cascode on a triode
 device), which tracks the cascode's Vgs. IDN's output resistance is now 948 MOhm or more at every corner.
 
-**PMOS reference cascode near triode at ff_hot.** XMPC1 had 0.13 V across it, because the low-Vt PMOS has
-|Vt| of about 0.26 V at ff_hot. The preset Vsd of the PMOS units was lowered from 0.30 to 0.20 V.
+**PMOS reference cascode near triode at ff_hot.** XMPC1 had 0.13 V across it, because the low-Vt PMOS has a
+threshold magnitude of about 0.26 V at ff_hot. The preset Vsd of the PMOS units was lowered from 0.30 to 0.20 V.
 
 **Zero-current state.** The NMOS cascode gate is held up by a PMOS whose own gate needs the cascode to conduct,
 so the mirror has a state with no current. A follower from VDD with its gate on IREF (XMS) pulls the cascode
@@ -54,6 +54,53 @@ conversion and drift benches.
 current is present before the supply, and with the NMOS cascode gate still low the reference cascode is off,
 so the IREF pin charged towards 200 V on its 100 MOhm shunt. An NMOS clamp from IREF to VDD (XMC) now holds the
 pin one threshold above the supply until the mirror conducts. It is off in operation.
+
+## comparator
+
+**Tail headroom.** The planned weak-inversion tail with 0.1 V across it needed more than 400 um at 0.62 V of
+gate drive (255 um at L = 2 um) to carry 24 uA. The tail is biased harder (IB at 0.86 V) and sized at the
+0.3 V threshold, 151 um. Its checking row at 0.9 V shows it starving to 19.5 uA at ss_cold, where the delay is
+still 6 ns.
+
+**Input pair premise.** The low-Vt PMOS has a threshold magnitude of about 0.60 V at L = 0.35 um, ss, -40 C, not 0.7 V, so at
+0.62 V of drive the pair is in moderate inversion. Sized at 0.9 V with L = 1 um it would need 305 um. The pair
+is sized at the 0.3 V threshold and checked at 0.9 V.
+
+**NMOS preamplifier loads out of headroom.** An nfet_01v8 load needs 0.6 V or more at tt, but at the 0.3 V
+threshold the pair's source sits near 0.68 V. The preamplifier drives two res_high_po loads instead.
+
+**Preamplifier gain collapse at ff_hot.** With 30 kOhm loads and an L = 1 um tail, whose current rises by 25%
+at the low input, the gain fell from 3.3 to 0.9 and the offsets at the two thresholds differed by 4 mV. The
+loads were made smaller and the tail lengthened to 2 um.
+
+**Gain-stage pair in triode at ff_hot** (0.05 V across it). Its n-well moved to VDD and the pair was made
+narrower.
+
+**Offset from a plain first inverter.** Its switching point sat up to 0.3 V away from the push-pull stage's
+balance point at the corners, which gave 1.5 to 3 mV of offset. A decision stage with a copy of the mirror
+diode as its load now switches at the balance point.
+
+**Narrow-device mirror ratios.** Ratios of narrow devices moved by up to 30% across corners and broke the
+decision stage's tracking. Equal devices and repeated copies of one unit are used instead.
+
+**Offset difference between thresholds.** With an L = 0.35 um pair its sigma was 0.65 mV over 30 seeds,
+because the preamplifier gain changed by 10% between the thresholds. An L = 0.4 um pair gives 0.40 mV.
+
+## Converter
+
+**Comparator three times slower in the loop than on its bench.** The conversion run at tt gave 3.086 us, only
+4 ns inside the period window. In the loop VTH had only about 20 fF on it, and as the comparator's input pair
+moved its tail through the crossing, the pair's Cgs pulled VTH along with AOUT (VTH rose from 0.899 to 0.906 V),
+so the upper crossing took 19 ns. A 1 pF capacitor on VTH made the comparator fast, but every threshold swap
+then moved 0.6 pC through the string and kicked VMID, and with it AOUT, by 88 mV. The 1 pF now sits on each
+threshold tap (HIGH and LOW) instead, which holds VTH through the switch's few kOhm and leaves little charge to
+move at a swap. The period came to 3.071 us.
+
+**Selector gate charge against the decision.** With the tap capacitors in, the upper crossing still took 13 ns
+against 6 ns on the comparator bench. OUT rose slowly through its first volt, and the charge its edge coupled
+through the selector gates lifted VTH by 4 mV, against the decision. OUTB now comes one inverter ahead of OUT,
+so the first edge at the selector is the complementary one, whose charge pushes VTH away from AOUT at both
+crossings. The period came to 3.056 us at tt and the overshoot past each threshold to 9 to 10 mV.
 
 ## Benches
 
