@@ -57,12 +57,22 @@ def phases(time, value, level):
     return inside[0] - previous, last - inside[0]
 
 
+SETTLED_SPREAD = 0.01
+
+
 def settled_period(time, value, level, count=2):
-    """Mean of the last `count` full periods."""
+    """Mean of the last `count` full periods, which must agree within SETTLED_SPREAD.
+
+    A runt pulse or an oscillator still settling shows as periods that disagree, and
+    fails here rather than giving a mean that is no period at all.
+    """
     result = periods(time, value, level)
     if result.size < count:
         raise WaveformError(f"{result.size} full periods, {count} needed")
-    return float(np.mean(result[-count:]))
+    last = result[-count:]
+    if last.max() - last.min() > SETTLED_SPREAD * last.mean():
+        raise WaveformError(f"the last {count} periods disagree: {', '.join(f'{p:.4g}' for p in last)} s")
+    return float(np.mean(last))
 
 
 def average_over_periods(time, value, signal, level, count=2):

@@ -83,3 +83,11 @@ def test_file_round_trip(tmp_path):
     np.savetxt(path, np.column_stack([time, value]))
     loaded_time, loaded_value = load(path)
     assert settled_period(loaded_time, loaded_value, VDD / 2) == pytest.approx(3.0e-6, rel=1e-4)
+
+
+def test_runt_pulse_fails():
+    time, value = square(3.0e-6, 1.5e-6)
+    runt = (time > 13.6e-6) & (time < 13.603e-6)
+    value = np.where(runt, 0.0, value)
+    with pytest.raises(WaveformError):
+        settled_period(time, value, VDD / 2)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from capfreq.period import WaveformError
-from capfreq.post import STABILITY_CASES, drift_ppm_per_c, nonlinearity_pct, phase_margin, stability, startup_time
+from capfreq.post import (STABILITY_CASES, conversion, drift_ppm_per_c, linearity, main, nonlinearity_pct,
+                          phase_margin, stability, startup_time)
 
 from test_period import VDD, square
 
@@ -100,3 +101,42 @@ def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst)
     margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in STABILITY_CASES]
     assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins))
     assert min(margins) == pytest.approx(margins[worst])
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_conversion_figures(tmp_path, monkeypatch, capsys):
+    time, value = square(3.0e-6, 1.0e-6)
+    supply = np.where(value > VDD / 2, -150e-6, -90e-6)
+    np.savetxt(tmp_path / "conversion.txt", np.column_stack([time, value, supply]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    conversion()
+    printed = printed_figures(capsys)
+    assert printed["period_us"] == pytest.approx(3.0, rel=1e-4)
+    assert printed["supply_power_uw"] == pytest.approx((150 + 2 * 90) / 3 * VDD, rel=2e-3)
+
+
+def test_linearity_figures(tmp_path, monkeypatch, capsys):
+    for picofarads in CAPACITANCE:
+        period = 0.6e-6 * picofarads + (0.012e-6 if picofarads == 6 else 0)
+        time, value = square(period, period / 2)
+        np.savetxt(tmp_path / f"linearity_{picofarads}p.txt", np.column_stack([time, value]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    linearity()
+    printed = printed_figures(capsys)
+    assert printed["period_6p_us"] == pytest.approx(3.612, rel=1e-4)
+    expected = nonlinearity_pct(CAPACITANCE, [0.6 * c + (0.012 if c == 6 else 0) for c in CAPACITANCE])
+    assert printed["nonlinearity_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit):
+        main(["linearity"])
+    with pytest.raises(SystemExit):
+        main(["nosuchbench"])
