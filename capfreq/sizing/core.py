@@ -20,6 +20,9 @@ WIDTH_POINTS = 97
 # a width past this is a headroom fault, not a design
 WIDTH_REASONABLE = 200.0
 SWITCH_VDS = 0.01
+# the kit's models refuse very narrow long devices (nfet_01v8 at L = 20 um, W = 0.42 um fails
+# its Pclm check), so each device's sweep starts no narrower than L / 20
+LEAST_ASPECT = 0.05
 DIFFUSION_LENGTH = 0.29
 
 
@@ -31,7 +34,8 @@ class Device:
     For a switch `resistance` is the on-resistance it must reach with drain
     and source both at `source` volts (the voltage it passes).  A device with
     `same_as` is not swept: it takes that device's width and is only reported,
-    to show a second operating point of the same transistor.
+    to show a second operating point of the same transistor (give a switch's
+    checking row its `resistance` too, so that it is reported as one).
     """
 
     name: str
@@ -88,10 +92,11 @@ def sweep_deck(block, devices, widths):
              f".temp {SIZING_TEMP}",
              ".param wsweep=1"]
     for index, device in enumerate(devices):
-        lines.append(device_line(index, device, "wsweep"))
+        least = max(WIDTH_MIN, LEAST_ASPECT * device.length)
+        lines.append(device_line(index, device, f"max(wsweep,{least:g})"))
         lines.extend(sources(index, device))
     probes = " ".join(f"$&vd{index}#branch" for index in range(len(devices)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1",
               f"foreach w {' '.join(f'{w:.4g}' for w in widths)}",
               "  alterparam wsweep=$w", "  reset", "  op",
               f"  echo width $w {probes}", "end", ".endc", ".end"]

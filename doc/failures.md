@@ -6,7 +6,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 **Sizing sweep stopped by the model check.** An nfet_01v8 at L = 20 um fails the kit's model check (Pclm not
 positive) at the sweep's first width of 0.42 um, and since every device of a block is swept in one deck the
-whole block stopped. The NMOS mirror units were set to L = 18 um, where the check passes.
+whole block stopped. The NMOS mirror units were set to L = 18 um, where the check passes, and the sweep now
+starts each device no narrower than L / 20, which the model accepts.
 
 **Matching area out of reach at the planned IREF potential.** With the IREF pin preset at 0.85 V (0.24 V of
 overdrive) the sweep gave about 4 um at L = 18 um, far under the 200 um2 that NMOS mirror matching needs. The
