@@ -35,12 +35,12 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def periods(time, value, level, skip=0):
-    """Rising-edge to rising-edge periods, after dropping the first `skip` periods."""
+def periods(time, value, level):
+    """Rising-edge to rising-edge periods."""
     edges = crossings(time, value, level, rising=True)
-    result = np.diff(edges)[skip:]
+    result = np.diff(edges)
     if result.size == 0:
-        raise WaveformError(f"{edges.size} rising edges through {level} V: no full period after skipping {skip}")
+        raise WaveformError(f"{edges.size} rising edges through {level} V: no full period")
     return result
 
 

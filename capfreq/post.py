@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .period import WaveformError, average_over_periods, crossings, load, periods, settled_period
+from .period import WaveformError, average_over_periods, crossings, load, settled_period
 
 LINEARITY_PF = [2, 4, 6, 8, 10]
 DRIFT_TEMPS = [-40, 0, 27, 55, 85]
