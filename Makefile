@@ -4,13 +4,25 @@ CONFIG := signoff/capfreq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: converter test pytest signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bias_mirror
+
+.PHONY: converter test pytest layout signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check clean
 
 # the converter at typical, printing the 5 pF period
 converter:
 	$(SIM) conversion --corner tt --samples 0
 
-test: pytest signoff
+test: pytest layout signoff
+
+# drawn blocks: GDS under build/layout from the Magic scripts
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/wiring.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS from $<" >&2; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -53,6 +53,8 @@ let v_iref_v = v(iref)
 let v_ncas_v = v(xdut.ncas)
 let v_pdiode_v = v(xdut.pdiode)
 let v_pcas_v = v(xdut.pcas)
+let output_error_pct = 50 * max(abs(iup_ua - 2), max(abs(idn_ua - 2), max(abs(ib_amp_ua - 2), abs(ib_cmp_ua - 2))))
+echo "output_error_pct = $&output_error_pct"
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "ib_amp_ua = $&ib_amp_ua"

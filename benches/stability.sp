@@ -39,22 +39,38 @@ CSENSE csn aout {cfb}
 CPINN csn vss 0.5p
 CPINP aout vss 0.5p
 
-* Loop broken at the amplifier's inverting input. LRETURN closes the sense path at DC only,
-* and LHOLD with VHOLD makes the amplifier a follower at DC with AOUT at the level.
-LRETURN inn ampinn 1G
+* Loop broken between INN and the amplifier's input by a voltage and a current injection, each
+* in its own run (Middlebrook's double injection). INN keeps the mux, the sensor and the wire
+* load, and the amplifier's gate keeps its own capacitance, so neither leaves the loop.
+* LHOLD with VHOLD makes the amplifier a follower at DC with AOUT at the level.
+.param vac=1 iac=0
+VINJECT ampinn inn dc 0 ac {vac}
+IINJECT vss ampinn dc 0 ac {iac}
 LHOLD aout hold 1G
 VHOLD hold ampinn {level-0.6}
-VINJECT inject 0 dc 0 ac 1
-CINJECT inject ampinn 1
 
 .control
 set num_threads=1
 set wr_singlescale
+
+* T from the voltage ratio Tv = -v(inn)/v(ampinn) and the current ratio Ti = -iy/ix, where
+* iy = -i(vinject) returns from the INN side and ix = 1 + iy enters the amplifier's gate:
+* 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)
 foreach level 0.3 0.6 0.9
   alterparam level=$level
+  alterparam vac=1
+  alterparam iac=0
   reset
-  ac dec 40 1k 1G
-  let loop = -v(inn)/v(ampinn)
+  ac dec 40 1k 10G
+  let tv = -v(inn)/v(ampinn)
+  set voltage_run = $curplot
+  alterparam vac=0
+  alterparam iac=1
+  reset
+  ac dec 40 1k 10G
+  let returned = -i(vinject)
+  let ti = -returned/(1 + returned)
+  let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   wrdata stability_{$level}.txt loop_db loop_deg
@@ -63,9 +79,19 @@ end
 * the on-chip reference in place of the sensor, which leaves less capacitance on INN
 alterparam level=0.6
 alterparam refsel=1
+alterparam vac=1
+alterparam iac=0
 reset
-ac dec 40 1k 1G
-let loop = -v(inn)/v(ampinn)
+ac dec 40 1k 10G
+let tv = -v(inn)/v(ampinn)
+set voltage_run = $curplot
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 10G
+let returned = -i(vinject)
+let ti = -returned/(1 + returned)
+let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata stability_reference.txt loop_db loop_deg

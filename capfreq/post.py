@@ -65,6 +65,19 @@ def phase_margin(frequency, gain_db, phase_deg):
     return float(10 ** log_f), float(180 + phase)
 
 
+def gain_margin(frequency, gain_db, phase_deg):
+    """Frequency where the loop phase first falls through -180 deg, and the gain below 0 dB there."""
+    frequency, gain_db, phase_deg = (np.asarray(x, dtype=float) for x in (frequency, gain_db, phase_deg))
+    below = np.nonzero(phase_deg <= -180)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the loop phase does not fall through -180 deg below {frequency[-1]:.3g} Hz")
+    k = below[0]
+    fraction = (phase_deg[k - 1] + 180) / (phase_deg[k - 1] - phase_deg[k])
+    log_f = np.log10(frequency[k - 1]) + fraction * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))
+    gain = gain_db[k - 1] + fraction * (gain_db[k] - gain_db[k - 1])
+    return float(10 ** log_f), float(-gain)
+
+
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -128,16 +141,21 @@ def startup():
 
 
 def stability():
-    margins = []
+    margins, gains = [], []
     for level in STABILITY_CASES:
         frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{level}.txt"), columns=2)
         crossover, margin = phase_margin(frequency, gain_db, phase_deg)
+        inversion, gain = gain_margin(frequency, gain_db, phase_deg)
         margins.append(margin)
+        gains.append(gain)
         name = level.replace(".", "p")
         figure(f"phase_margin_{name}_deg", margin)
+        figure(f"gain_margin_{name}_db", gain)
         figure(f"crossover_{name}_mhz", crossover / 1e6)
+        figure(f"phase_crossover_{name}_mhz", inversion / 1e6)
         figure(f"loop_gain_{name}_db", gain_db[0])
     figure("phase_margin_deg", min(margins))
+    figure("gain_margin_db", min(gains))
 
 
 STEPS = {"conversion": conversion, "linearity": linearity, "supply": supply, "drift": drift, "startup": startup,

@@ -85,9 +85,4 @@ XMS VDD IREF NCAS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.98 ad=0.5742 as=0.5742 pd=
 * d 0.73 g 0.73 s 1.62 b 0, 0.7 pA in operation
 XMC IREF IREF VDD VSS sky130_fd_pr__nfet_01v8 L=1 W=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* Estimated wire loads on the bias nets
-Cw_NCAS NCAS VSS 5f
-Cw_PDIODE PDIODE VSS 5f
-Cw_PCAS PCAS VSS 5f
-
 .ends bias_mirror

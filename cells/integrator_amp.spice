@@ -25,11 +25,23 @@ XM4 STAGE1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.63 ad=0.763 as=0.763 p
 * d 0.6 g 0.75 s 0 b 0, 50 uA (46.9 at 0.3 V, 52.3 at 0.9 V)
 XM6 OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20.14 ad=5.841 as=5.841 pd=40.86 ps=40.86
 
-* nulling transmission gate and Miller capacitor
-* passes 0.75 V, 17 kOhm
-XMRP STAGE1 VSS MILLER MILLER sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.13 ad=0.6177 as=0.6177 pd=4.84 ps=4.84
+* nulling transmission gate, its pfet gate on the replica
+* passes 0.75 V, 4 kOhm with the gate at 0.05 V
+XMRP STAGE1 VNULL MILLER MILLER sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14.08 ad=4.0832 as=4.0832 pd=28.74 ps=28.74
 * passes 0.75 V, 300 kOhm
 XMRN STAGE1 VDD MILLER VSS sky130_fd_pr__nfet_01v8 L=4 W=0.59 ad=0.171 as=0.171 pd=1.76 ps=1.76
+
+* Nulling gate replica. XM11 copies the second stage's gate potential at 2 uA and XMD, a diode of
+* the nulling pfet's length, hangs its overdrive below it, so XMRP's resistance follows 1/gm6.
+* At ss_cold VNULL sits near VSS and XM12 is in triode.
+* d 0.75 g 0.82 s 1.62 b 1.62, 4 uA
+XM8 REPLICA IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=5.06 ad=1.4674 as=1.4674 pd=10.7 ps=10.7
+* d 0.75 g 0.75 s 0 b 0, 2 uA
+XM11 REPLICA REPLICA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.28 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* d 0.05 g 0.05 s 0.75 b 0.75, 2 uA
+XMD VNULL VNULL REPLICA REPLICA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.61 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+* d 0.05 g 0.75 s 0 b 0, 2 uA
+XM12 VNULL REPLICA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
 * estimated plate parasitic, 4% of 0.32 pF
 Cp_cc OUT VSS 13f
@@ -40,4 +52,6 @@ Cw_tail TAIL VSS 3f
 Cw_mirror MIRROR VSS 2f
 Cw_stage1 STAGE1 VSS 3f
 Cw_miller MILLER VSS 2f
+Cw_replica REPLICA VSS 2f
+Cw_vnull VNULL VSS 2f
 .ends integrator_amp

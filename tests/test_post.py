@@ -3,7 +3,7 @@ import pytest
 
 from capfreq.period import WaveformError
 from capfreq.post import (STABILITY_CASES, conversion, drift_ppm_per_c, linearity, main, nonlinearity_pct,
-                          phase_margin, stability, startup_time)
+                          gain_margin, phase_margin, stability, startup_time)
 
 from test_period import VDD, square
 
@@ -59,9 +59,10 @@ def test_startup_of_a_flat_output_fails():
         startup_time(time, np.zeros_like(time), VDD / 2)
 
 
-def two_pole_loop(gain, first_pole, second_pole):
-    frequency = np.logspace(3, 9, 601)
-    loop = gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole))
+def two_pole_loop(gain, first_pole, second_pole, third_pole=np.inf):
+    frequency = np.logspace(3, 10, 701)
+    loop = gain / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / second_pole)
+                   * (1 + 1j * frequency / third_pole))
     return frequency, 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop))), loop
 
 
@@ -89,11 +90,26 @@ def test_phase_margin_needs_a_crossover():
         phase_margin(frequency, gain_db - 100, phase_deg)
 
 
+def test_gain_margin_of_a_three_pole_loop():
+    # three equal poles above the dominant one turn the phase through -180 deg where each adds 30 deg
+    frequency, gain_db, phase_deg, loop = two_pole_loop(1e4, 1e3, 100e6, 100e6)
+    inversion, margin = gain_margin(frequency, gain_db, phase_deg)
+    assert inversion == pytest.approx(100e6, rel=0.02)
+    assert margin == pytest.approx(-20 * np.log10(abs(1e4 / (1j * 1e5) / (1 + 1j) ** 2)), abs=0.2)
+
+
+def test_gain_margin_needs_a_phase_inversion():
+    frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 30e6)
+    with pytest.raises(ValueError):
+        gain_margin(frequency, gain_db, phase_deg)
+
+
 @pytest.mark.parametrize("worst", [0, 3])
 def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst):
     for index, level in enumerate(STABILITY_CASES):
         second = 10e6 if index == worst else 60e6
-        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second)
+        third = 100e6 if index == worst else 400e6
+        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, third)
         np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability()
@@ -101,6 +117,9 @@ def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst)
     margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in STABILITY_CASES]
     assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins))
     assert min(margins) == pytest.approx(margins[worst])
+    gains = [float(printed[f"gain_margin_{level.replace('.', 'p')}_db"]) for level in STABILITY_CASES]
+    assert float(printed["gain_margin_db"]) == pytest.approx(min(gains))
+    assert min(gains) == pytest.approx(gains[worst])
 
 
 def printed_figures(capsys):

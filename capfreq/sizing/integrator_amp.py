@@ -20,11 +20,15 @@ OUT_HIGH = 0.9
 TAIL_CURRENT = 10e-6
 STAGE2_CURRENT = 50e-6
 
-# Nulling gate at the second stage's gate potential, about 16 kOhm in all. The low-Vt pfet,
-# with its n-well on its own terminal, carries most of the conductance because its resistance
-# moves about 2x across the corners, where the nfet's moves about 7x.
-NULLING_PFET = 17e3
+# Nulling gate at the second stage's gate potential. The low-Vt pfet carries the conductance, its
+# n-well on its own terminal. Its gate comes from a replica: a diode pfet of the same length on a
+# copy of the second stage's gate potential, carrying a fixed current, so the nulling pfet runs at the
+# replica's overdrive and its resistance follows the square law of 1/gm6 over the corners. At
+# ss_cold the replica's gate sits near VSS, where the sink is in triode.
+NULLING_PFET = 4e3
 NULLING_NFET = 300e3
+NULLING_GATE = 0.05
+REPLICA_CURRENT = 2e-6
 
 MIRROR_LENGTH = 1
 PAIR_LENGTH = 1.5
@@ -53,6 +57,12 @@ DEVICES = [
     Device("XM6 at 0.9 V", "nfet", STAGE2_LENGTH, OUT_HIGH, DRAIN1, 0, 0, same_as="XM6"),
 
     # nulling transmission gate
-    Device("XMRP", "pfet", 0.35, DRAIN1, 0, DRAIN1, DRAIN1, resistance=NULLING_PFET),
+    Device("XMRP", "pfet", 0.35, DRAIN1, NULLING_GATE, DRAIN1, DRAIN1, resistance=NULLING_PFET),
     Device("XMRN", "nfet", 4, DRAIN1, VDD, DRAIN1, 0, resistance=NULLING_NFET),
+
+    # nulling gate replica: feed, second-stage copy, overdrive diode and its sink
+    Device("XM8", "pfet", MIRROR_LENGTH, DRAIN1, BIAS, VDD, VDD, current=2 * REPLICA_CURRENT),
+    Device("XM11", "nfet", STAGE2_LENGTH, DRAIN1, DRAIN1, 0, 0, current=REPLICA_CURRENT),
+    Device("XMD", "pfet", 0.35, NULLING_GATE, NULLING_GATE, DRAIN1, DRAIN1, current=REPLICA_CURRENT),
+    Device("XM12", "nfet", STAGE2_LENGTH, NULLING_GATE, DRAIN1, 0, 0, current=REPLICA_CURRENT),
 ]

@@ -49,8 +49,12 @@ Each width is swept in ngspice at 1.62 V, ss, -40 C with every terminal held at 
 | XM6 | nfet | 0.5 | 20.14 | 0.6 | 0.75 | 0 | 0 | 50 uA | 50 uA |
 | XM6 at 0.3 V | nfet (as XM6) | 0.5 | 20.14 | 0.3 | 0.75 | 0 | 0 | check | 46.9 uA |
 | XM6 at 0.9 V | nfet (as XM6) | 0.5 | 20.14 | 0.9 | 0.75 | 0 | 0 | check | 52.3 uA |
-| XMRP | pfet | 0.35 | 2.13 | 0.74 | 0 | 0.75 | 0.75 | 17 kOhm | 17 kOhm |
+| XMRP | pfet | 0.35 | 14.08 | 0.74 | 0.05 | 0.75 | 0.75 | 4 kOhm | 4 kOhm |
 | XMRN | nfet | 4 | 0.59 | 0.76 | 1.62 | 0.75 | 0 | 300 kOhm | 302 kOhm |
+| XM8 | pfet | 1 | 5.06 | 0.75 | 0.82 | 1.62 | 1.62 | 4 uA | 4.01 uA |
+| XM11 | nfet | 0.5 | 1.28 | 0.75 | 0.75 | 0 | 0 | 2 uA | 2.01 uA |
+| XMD | pfet | 0.35 | 0.61 | 0.05 | 0.05 | 0.75 | 0.75 | 2 uA | 2 uA |
+| XM12 | nfet | 0.5 | 1.8 | 0.05 | 0.75 | 0 | 0 | 2 uA | 2.01 uA |
 
 ## comparator
 
