@@ -34,13 +34,10 @@ CINJECT inject ampinn 1
 .control
 set num_threads=1
 
-* Bias currents at the 0.6 V level. They are read from the devices, so this check needs the
-* schematic netlist.
+* supply current at the 0.6 V level, from the source so that it reads the extracted netlist too
 op
-let tail_ua = 1e6*abs(@m.xamp.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
-let stage2_ua = 1e6*abs(@m.xamp.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "tail_ua = $&tail_ua"
-echo "stage2_ua = $&stage2_ua"
+let supply_ua = -1e6*i(vdd)
+echo "supply_ua = $&supply_ua"
 
 foreach tenths 3 6 9
   let held = $tenths/10

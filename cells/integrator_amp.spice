@@ -43,15 +43,5 @@ XMD VNULL VNULL REPLICA REPLICA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.61 ad=0.1
 * d 0.05 g 0.75 s 0 b 0, 2 uA
 XM12 VNULL REPLICA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
-* estimated plate parasitic, 4% of 0.32 pF
-Cp_cc OUT VSS 13f
 
-* estimated wire loads
-Cw_ib IB VSS 3f
-Cw_tail TAIL VSS 3f
-Cw_mirror MIRROR VSS 2f
-Cw_stage1 STAGE1 VSS 3f
-Cw_miller MILLER VSS 2f
-Cw_replica REPLICA VSS 2f
-Cw_vnull VNULL VSS 2f
 .ends integrator_amp

@@ -100,8 +100,6 @@ proc row::mos {name model w l nf drain gate source bulk} {
         row::rect metal2 [lindex $columns 1] [expr {$middle - 0.13}] [expr {$xd + 0.2}] [expr {$middle + 0.13}]
         row::lift $xs $middle metal2
         row::lift $xd $middle metal2
-        # the ring bar runs on in metal1 to its strap past the drain's
-        row::rect metal1 [expr {$right - 0.5}] [expr {$upper - 0.38}] [expr {$xb + 0.2}] [expr {$upper - 0.15}]
         set sourcey $middle
         set drainy $middle
         set slot_left [expr {$xs - 0.5}]
@@ -128,6 +126,10 @@ proc row::mos {name model w l nf drain gate source bulk} {
     }
     row::lift $xg $gatey metal1
     row::lift $xb $ringy metal1
+    if {$xb + 0.2 > $right - 0.29} {
+        # the ring bar runs on in metal1 to its strap
+        row::rect metal1 [expr {$right - 0.5}] [expr {$upper - 0.38}] [expr {$xb + 0.2}] [expr {$upper - 0.15}]
+    }
 
     row::connect $drain $xd $drainy
     row::connect $gate $xg $gatey
