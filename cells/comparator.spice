@@ -6,8 +6,8 @@
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.8 ad=3.712 as=3.712 pd=26.18 ps=26.18
 * d 0.92 g 0.86 s 1.62 b 1.62, 24 uA (19.5 uA with 0.1 V left at the 0.9 V threshold)
 XMT TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=151.08 ad=43.8132 as=43.8132 pd=302.74 ps=302.74
-* d 1.12 g 0.86 s 1.62 b 1.62, 7 uA
-XMT2 TAIL2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=45.31 ad=13.1399 as=13.1399 pd=91.2 ps=91.2
+* d 1.12 g 0.86 s 1.62 b 1.62, 14 uA
+XMT2 TAIL2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=90.31 ad=26.1899 as=26.1899 pd=181.2 ps=181.2
 
 * input pair, n-well on the tail
 * d 0.3 g 0.3 s 0.92 b 0.92, 12 uA (19.3 uA at g 0.9 s 1.52)
@@ -22,21 +22,21 @@ XR1 PRE1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
 XR2 PRE2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
 
 * gain stage, n-well on VDD
-* d 0.75 g 0.3 s 1.12 b 1.62, 3.5 uA
-XM3 GAIN1 PRE1 TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3.91 ad=1.1339 as=1.1339 pd=8.4 ps=8.4
-* d 0.75 g 0.3 s 1.12 b 1.62, 3.5 uA
-XM4 GAIN2 PRE2 TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3.91 ad=1.1339 as=1.1339 pd=8.4 ps=8.4
+* d 0.75 g 0.3 s 1.12 b 1.62, 7 uA
+XM3 GAIN1 PRE1 TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=9.52 ad=2.7608 as=2.7608 pd=19.62 ps=19.62
+* d 0.75 g 0.3 s 1.12 b 1.62, 7 uA
+XM4 GAIN2 PRE2 TAIL2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=9.52 ad=2.7608 as=2.7608 pd=19.62 ps=19.62
 
 * Diode loads with cross-coupled devices at 0.6 of their current. The loop gain of the
 * cross pair is 0.36, well short of 1, so the stage has gain and no hysteresis.
-* d 0.75 g 0.75 s 0 b 0, 2.19 uA
-XM5 GAIN1 GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* d 0.75 g 0.75 s 0 b 0, 2.19 uA
-XM6 GAIN2 GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* d 0.75 g 0.75 s 0 b 0, 1.31 uA
-XM7 GAIN1 GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=0.67 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-* d 0.75 g 0.75 s 0 b 0, 1.31 uA
-XM8 GAIN2 GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=0.67 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+* d 0.75 g 0.75 s 0 b 0, 4.38 uA
+XM5 GAIN1 GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* d 0.75 g 0.75 s 0 b 0, 4.38 uA
+XM6 GAIN2 GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* d 0.75 g 0.75 s 0 b 0, 2.62 uA
+XM7 GAIN1 GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+* d 0.75 g 0.75 s 0 b 0, 2.62 uA
+XM8 GAIN2 GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 
 * push-pull stage
 * d 0.8 g 0.75 s 0 b 0, 4 uA
@@ -52,16 +52,16 @@ XM12 PUSHPULL GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.02 ad=0.5858 as=0
 * carry its current, so DECIDE switches where PUSHPULL crosses the diode voltage, the
 * balance point of the push-pull stage. We use this in place of a plain inverter, whose
 * threshold sits up to 0.3 V away from that point at the corners (several mV at the input).
-* d 0.75 g 0.86 s 1.62 b 1.62, 2 uA
-XMB2 LIMIT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.65 ad=3.6685 as=3.6685 pd=25.88 ps=25.88
-* d 0.75 g 0.75 s 0 b 0, 2 uA
-XMB3 LIMIT LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* d 0.8 g 0.86 s 1.62 b 1.62, 2 uA
+XMB2 LIMIT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.72 ad=3.6888 as=3.6888 pd=26.02 ps=26.02
+* d 0.8 g 0.8 s 0 b 0, 2 uA
+XMB3 LIMIT LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * d 0.81 g 0.8 s 1.62 b 1.62, 4 uA
 XM13 DECIDE PUSHPULL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.48 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-* d 0.81 g 0.75 s 0 b 0, 2 uA
-XM14A DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* d 0.81 g 0.75 s 0 b 0, 2 uA
-XM14B DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* d 0.81 g 0.8 s 0 b 0, 2 uA
+XM14A DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* d 0.81 g 0.8 s 0 b 0, 2 uA
+XM14B DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
 * output inverters
 * OUTB is taken one stage ahead of OUT. Its edge then reaches the threshold selector first, and the

@@ -27,10 +27,10 @@ GAIN = 0.75
 # Mirror diode, also the push-pull output at balance; decision node; sink bias
 MIRROR = 0.8
 DECISION = 0.81
-LIMIT = 0.75
+LIMIT = 0.8
 
 TAIL_CURRENT = 24e-6
-GAIN_CURRENT = 7e-6
+GAIN_CURRENT = 14e-6
 PUSH_PULL_CURRENT = 4e-6
 
 # The gain-stage load is a diode with a cross-coupled device of 0.6 times its current in
@@ -44,7 +44,7 @@ PAIR_LENGTH = 0.4
 GAIN_PAIR_LENGTH = 0.5
 NMOS_LENGTH = 0.35
 MIRROR_LENGTH = 0.35
-LIMIT_LENGTH = 1
+LIMIT_LENGTH = 0.5
 
 DEVICES = [
     # bias diode and tails
