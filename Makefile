@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bias_mirror integrator_amp
+DRAWN := bias_mirror integrator_amp comparator
 
 .PHONY: converter test pytest layout signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check clean
 

@@ -148,6 +148,8 @@ set chatter_dn_10 = "$&extra"
 * summed over the six ramps, so it is 0 when OUT switches once on every ramp.
 let difference = $offset_up - $offset_dn
 let chatter = $chatter_up_02 + $chatter_up_04 + $chatter_up_10 + $chatter_dn_02 + $chatter_dn_04 + $chatter_dn_10
+let mean_delay = ($up_04 + $dn_04) / 2
+echo "delay_ns = $&mean_delay"
 echo "t_up_ns = $up_04"
 echo "t_dn_ns = $dn_04"
 echo "t_up_ns_0p2 = $up_02"

@@ -79,19 +79,4 @@ XM19 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.1885 as=0.1885 
 * passes 1.62 V, 3 kOhm
 XM20 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.63 ad=0.4727 as=0.4727 pd=3.84 ps=3.84
 
-* estimated wire loads
-Cw_ib IB VSS 2f
-Cw_tail TAIL VSS 3f
-Cw_pre1 PRE1 VSS 3f
-Cw_decideb DECIDEB VSS 1f
-Cw_pre2 PRE2 VSS 3f
-Cw_tail2 TAIL2 VSS 2f
-Cw_gain1 GAIN1 VSS 2f
-Cw_gain2 GAIN2 VSS 2f
-Cw_mirror MIRROR VSS 1f
-Cw_pushpull PUSHPULL VSS 1f
-Cw_decide DECIDE VSS 1f
-Cw_limit LIMIT VSS 1f
-Cw_out OUT VSS 1f
-Cw_outb OUTB VSS 1f
 .ends comparator

@@ -7,15 +7,29 @@
 namespace eval row {
     variable cursor 0.0
     variable gap 1.8
-    variable pitch 1.0
+    variable close 0.6
+    variable well -1e9
+    variable pitch 0.8
     variable terminals {}
     variable top 0.0
     variable order {}
+    variable height 0.0
+}
+
+# on the 5 nm grid, since an off-grid box is dropped
+proc row::grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
 }
 
 proc row::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [row::grid $x1] [row::grid $y1] [row::grid $x2] [row::grid $y2]
     paint $layer
+}
+
+# Via centres sit on the 10 nm grid, so that both edges of a via and of the metal around it
+# land on the 5 nm grid and stay concentric.
+proc row::centre {value} {
+    return [expr {round($value / 0.01) * 0.01}]
 }
 
 # a pad of side `size` on `layer`, centred
@@ -26,54 +40,77 @@ proc row::pad {layer x y size} {
 
 # via stack from metal1 or metal2 up to metal3 at (x, y)
 proc row::lift {x y from} {
+    set x [row::centre $x]
+    set y [row::centre $y]
     if {$from eq "metal1"} {
         row::rect metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
         row::pad via1 $x $y 0.26
     }
-    row::pad metal2 $x $y 0.4
+    # no taller than a metal2 bar, so that it leaves no notch beside a column's via
+    row::rect metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
     row::pad via2 $x $y 0.28
     row::pad metal3 $x $y 0.4
 }
 
 # via1 on a 0.23 um source or drain column, widened along the column
 proc row::column_via {x y} {
+    set x [row::centre $x]
+    set y [row::centre $y]
     row::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     row::pad via1 $x $y 0.26
-    row::rect metal2 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
+    row::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
 proc row::connect {net x y} {
     variable terminals
-    lappend terminals [list $net $x $y]
+    lappend terminals [list $net [row::centre $x] [row::centre $y]]
 }
 
+# With a row height set, every device hangs from the top of the row, so that the straps of the
+# small, fast devices up to the channel stay short.
 proc row::generate {name model parameters} {
     variable cursor
-    box [format %.3fum $cursor] 0um [format %.3fum $cursor] 0um
+    variable height
+    box [row::grid $cursor] 0um [row::grid $cursor] 0um
     set defaults [sky130::${model}_defaults]
     magic::gencell sky130::$model $name {*}[dict merge $defaults $parameters]
     select cell $name
     set bounds [box values]
+    if {$height > 0} {
+        set drop [expr {$height - [lindex $bounds 3]}]
+        if {$drop < 0} {error "$name is taller than the row"}
+        move n [row::grid $drop]
+        set bounds [box values]
+    }
     select clear
     return $bounds
 }
 
-# A transistor of nf fingers, w each. Terminals: drain, gate, source and bulk nets.
+# A transistor of nf fingers, w each. Terminals: drain, gate, source and bulk nets. The gate bar
+# and the guard ring's metal bar are both at the bottom, which leaves the top for a drain bar.
 proc row::mos {name model w l nf drain gate source bulk} {
     variable cursor
     variable gap
     variable pitch
     variable top
 
+    variable close
+    variable well
+
     # a single finger's source strap sits left of its ring
     if {$nf == 1} {set cursor [expr {$cursor + 0.7}]}
-    set bounds [row::generate $name sky130_fd_pr__$model [list w $w l $l nf $nf topc 0 botc 1 viagt 100]]
+    # n-wells of neighbouring PMOS keep their spacing, whatever their nets
+    if {[string match p* $model]} {
+        set cursor [expr {max($cursor, $well + 1.4 + 0.265)}]
+    }
+    set bounds [row::generate $name sky130_fd_pr__$model [list w $w l $l nf $nf topc 0 botc 1 viagb 100]]
     lassign $bounds left bottom right upper
     set centre [expr {($left + $right) / 2.0}]
     set finger [expr {$l + 0.29}]
     if {[string match p* $model]} {set lift 1.1} else {set lift 1.05}
     set diffusion [expr {$bottom + $lift}]
-    set middle [expr {$diffusion + $w / 2.0}]
+    set crest [expr {$diffusion + $w}]
+    set middle [row::centre [expr {$diffusion + $w / 2.0}]]
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend columns [expr {$centre + ($i - $nf / 2.0) * $finger}]
@@ -84,9 +121,7 @@ proc row::mos {name model w l nf drain gate source bulk} {
     set first [expr {[lindex $columns 0] + $finger / 2.0}]
     set last [expr {[lindex $columns end] - $finger / 2.0}]
     row::rect metal1 [expr {$first - 0.1}] [expr {$diffusion - 0.39}] [expr {$last + 0.1}] [expr {$diffusion - 0.205}]
-
-    # ring bar on top, from the generator's own contacts
-    set ringy [expr {$upper - 0.265}]
+    set ringy [expr {$bottom + 0.265}]
 
     if {$nf == 1} {
         # source left, drain right, each by a metal2 stub to its strap
@@ -95,9 +130,9 @@ proc row::mos {name model w l nf drain gate source bulk} {
         set xg $first
         set xb [expr {$xd + $pitch}]
         row::column_via [lindex $columns 0] $middle
-        row::rect metal2 [expr {$xs - 0.2}] [expr {$middle - 0.13}] [lindex $columns 0] [expr {$middle + 0.13}]
+        row::rect metal2 [expr {$xs - 0.2}] [expr {$middle - 0.14}] [lindex $columns 0] [expr {$middle + 0.14}]
         row::column_via [lindex $columns 1] $middle
-        row::rect metal2 [lindex $columns 1] [expr {$middle - 0.13}] [expr {$xd + 0.2}] [expr {$middle + 0.13}]
+        row::rect metal2 [lindex $columns 1] [expr {$middle - 0.14}] [expr {$xd + 0.2}] [expr {$middle + 0.14}]
         row::lift $xs $middle metal2
         row::lift $xd $middle metal2
         set sourcey $middle
@@ -105,30 +140,49 @@ proc row::mos {name model w l nf drain gate source bulk} {
         set slot_left [expr {$xs - 0.5}]
         set slot_right [expr {$xb + 0.5}]
     } else {
-        # sources on even columns by an upper metal2 bar, drains on odd columns by a lower one
-        if {$w < 1.0} {error "$name: fingers of $w um leave no room for two bars"}
-        set sourcey [expr {$diffusion + 0.72 * $w}]
-        set drainy [expr {$diffusion + 0.28 * $w}]
         set xg $first
         set xs [expr {$xg + $pitch}]
         set xd [expr {$xg + 2 * $pitch}]
         set xb [expr {$xg + 3 * $pitch}]
         set slot_left [expr {min($left, $xg - 0.5)}]
         set slot_right [expr {max($right, $xb + 0.5)}]
-        for {set i 0} {$i <= $nf} {incr i} {
-            set x [lindex $columns $i]
-            if {$i % 2 == 0} {column_via $x $sourcey} else {column_via $x $drainy}
+        if {$w >= 1.0} {
+            # sources on even columns by an upper metal2 bar, drains on odd columns by a lower one
+            set sourcey [row::centre [expr {$diffusion + 0.72 * $w}]]
+            set drainy [row::centre [expr {$diffusion + 0.28 * $w}]]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set x [lindex $columns $i]
+                if {$i % 2 == 0} {column_via $x $sourcey} else {column_via $x $drainy}
+            }
+            row::rect metal2 $slot_left [expr {$drainy - 0.14}] $slot_right [expr {$drainy + 0.14}]
+            row::lift $xd $drainy metal2
+        } else {
+            # narrow fingers: drains run up past the diffusion into a metal1 bar above it
+            set sourcey $middle
+            set drainy [expr {$crest + 0.27}]
+            set low [expr {$xd - 0.2}]
+            set high [expr {$xd + 0.2}]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set x [lindex $columns $i]
+                if {$i % 2 == 0} {
+                    column_via $x $sourcey
+                } else {
+                    row::rect metal1 [expr {$x - 0.115}] $crest [expr {$x + 0.115}] [expr {$crest + 0.4}]
+                    set low [expr {min($low, $x - 0.115)}]
+                    set high [expr {max($high, $x + 0.115)}]
+                }
+            }
+            row::rect metal1 $low [expr {$crest + 0.14}] $high [expr {$crest + 0.4}]
+            row::lift $xd $drainy metal1
         }
-        row::rect metal2 $slot_left [expr {$sourcey - 0.13}] $slot_right [expr {$sourcey + 0.13}]
-        row::rect metal2 $slot_left [expr {$drainy - 0.13}] $slot_right [expr {$drainy + 0.13}]
+        row::rect metal2 $slot_left [expr {$sourcey - 0.14}] $slot_right [expr {$sourcey + 0.14}]
         row::lift $xs $sourcey metal2
-        row::lift $xd $drainy metal2
     }
     row::lift $xg $gatey metal1
     row::lift $xb $ringy metal1
     if {$xb + 0.2 > $right - 0.29} {
         # the ring bar runs on in metal1 to its strap
-        row::rect metal1 [expr {$right - 0.5}] [expr {$upper - 0.38}] [expr {$xb + 0.2}] [expr {$upper - 0.15}]
+        row::rect metal1 [expr {$right - 0.5}] [expr {$bottom + 0.15}] [expr {$xb + 0.2}] [expr {$bottom + 0.38}]
     }
 
     row::connect $drain $xd $drainy
@@ -136,8 +190,9 @@ proc row::mos {name model w l nf drain gate source bulk} {
     row::connect $source $xs $sourcey
     row::connect $bulk $xb $ringy
 
+    if {[string match p* $model]} {set well $right}
     set top [expr {max($top, $upper)}]
-    set cursor [expr {$slot_right + $gap}]
+    set cursor [expr {$slot_right + $close}]
 }
 
 # A dummy transistor with every terminal on one rail, dropped by LVS as shorted.
@@ -152,7 +207,7 @@ proc row::resistor {name l a b bulk} {
     variable gap
     variable cursor
 
-    set cursor [expr {$cursor + 0.7}]
+    set cursor [expr {$cursor + $gap + 0.7}]
     set bounds [row::generate $name sky130_fd_pr__res_high_po_0p35 [list l $l viagt 100]]
     lassign $bounds left bottom right upper
     set centre [expr {($left + $right) / 2.0}]
@@ -161,10 +216,12 @@ proc row::resistor {name l a b bulk} {
     set xa [expr {$centre - 1.2}]
     set xb [expr {$centre + 1.2}]
     set xr [expr {$xb + $pitch}]
+    set centre [row::centre $centre]
     foreach {x y} [list $xa $lowy $xb $highy] {
-        row::rect metal1 [expr {$centre - 0.125}] [expr {$y - 0.2}] [expr {$centre + 0.125}] [expr {$y + 0.2}]
+        set y [row::centre $y]
+        row::rect metal1 [expr {$centre - 0.16}] [expr {$y - 0.2}] [expr {$centre + 0.16}] [expr {$y + 0.2}]
         row::pad via1 $centre $y 0.26
-        row::rect metal2 [expr {min($x, $centre) - 0.2}] [expr {$y - 0.13}] [expr {max($x, $centre) + 0.2}] [expr {$y + 0.13}]
+        row::rect metal2 [expr {min($x, $centre) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $centre) + 0.2}] [expr {$y + 0.2}]
         row::lift $x $y metal2
     }
     set ringy [expr {$upper - 0.265}]
@@ -183,6 +240,7 @@ proc row::mim {name w l topnet bottomnet} {
     variable gap
     variable cursor
     variable terminals
+    set cursor [expr {$cursor + $gap}]
     set bounds [row::generate $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
     lassign $bounds left bottom right upper
     lappend terminals [list $topnet [expr {$left + $w / 2.0}] $upper mim [expr {$left + 0.395}] [expr {$left + $w - 0.395}]]
@@ -203,7 +261,7 @@ proc row::finish {ports} {
     }
     set index 0
     foreach net $nets {
-        set y [expr {$top + 1.5 + $index * 0.9}]
+        set y [row::centre [expr {$top + 1.0 + $index * 0.8}]]
         set low 1e9
         set high -1e9
         foreach terminal $terminals {
@@ -225,7 +283,7 @@ proc row::finish {ports} {
         row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
         set port [lsearch -exact $ports $net]
         if {$port >= 0} {
-            box [format %.3fum $low] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$low + 0.4}]] [format %.3fum [expr {$y + 0.2}]]
+            box [row::grid $low] [row::grid [expr {$y - 0.2}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.2}]]
             label $net c metal4
             port make [expr {$port + 1}]
         }
