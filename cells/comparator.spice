@@ -39,16 +39,16 @@ XM7 GAIN1 GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.45 ad=0.4205 as=0.420
 XM8 GAIN2 GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 
 * push-pull stage
-* d 0.8 g 0.75 s 0 b 0, 4 uA
-XM9 MIRROR GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.02 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-* d 0.8 g 0.8 s 1.62 b 1.62, 4 uA
-XM10 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.48 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-* d 0.8 g 0.8 s 1.62 b 1.62, 4 uA
-XM11 PUSHPULL MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.48 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-* d 0.8 g 0.75 s 0 b 0, 4 uA
-XM12 PUSHPULL GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.02 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+* d 0.8 g 0.75 s 0 b 0, 8 uA
+XM9 MIRROR GAIN1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3.56 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
+* d 0.8 g 0.8 s 1.62 b 1.62, 8 uA
+XM10 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.93 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+* d 0.8 g 0.8 s 1.62 b 1.62, 8 uA
+XM11 PUSHPULL MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.93 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
+* d 0.8 g 0.75 s 0 b 0, 8 uA
+XM12 PUSHPULL GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=3.56 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
 
-* Decision stage. XM13 is a copy of the mirror diode XM10 and the sinks XM14A and XM14B
+* Decision stage. XM13 is a copy of the mirror diode XM10 and the four sinks XM14A to XM14D
 * carry its current, so DECIDE switches where PUSHPULL crosses the diode voltage, the
 * balance point of the push-pull stage. We use this in place of a plain inverter, whose
 * threshold sits up to 0.3 V away from that point at the corners (several mV at the input).
@@ -56,12 +56,16 @@ XM12 PUSHPULL GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.02 ad=0.5858 as=0
 XMB2 LIMIT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12.72 ad=3.6888 as=3.6888 pd=26.02 ps=26.02
 * d 0.8 g 0.8 s 0 b 0, 2 uA
 XMB3 LIMIT LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-* d 0.81 g 0.8 s 1.62 b 1.62, 4 uA
-XM13 DECIDE PUSHPULL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.48 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+* d 0.81 g 0.8 s 1.62 b 1.62, 8 uA
+XM13 DECIDE PUSHPULL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.93 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
 * d 0.81 g 0.8 s 0 b 0, 2 uA
 XM14A DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 * d 0.81 g 0.8 s 0 b 0, 2 uA
 XM14B DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* d 0.81 g 0.8 s 0 b 0, 2 uA
+XM14C DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
+* d 0.81 g 0.8 s 0 b 0, 2 uA
+XM14D DECIDE LIMIT VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.59 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
 
 * output inverters
 * OUTB is taken one stage ahead of OUT. Its edge then reaches the threshold selector first, and the

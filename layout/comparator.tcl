@@ -33,15 +33,15 @@ row::mos XM8 nfet_01v8 1.45 0.35 1 GAIN2 GAIN1 VSS VSS
 row::mos XM6 nfet_01v8 2.2 0.35 1 GAIN2 GAIN2 VSS VSS
 
 # push-pull stage
-row::mos XM9 nfet_01v8 2.02 0.35 1 MIRROR GAIN1 VSS VSS
-row::mos XM10 pfet_01v8_lvt 0.48 0.35 1 MIRROR MIRROR VDD VDD
-row::mos XM11 pfet_01v8_lvt 0.48 0.35 1 PUSHPULL MIRROR VDD VDD
-row::mos XM12 nfet_01v8 2.02 0.35 1 PUSHPULL GAIN2 VSS VSS
+row::mos XM9 nfet_01v8 3.56 0.35 1 MIRROR GAIN1 VSS VSS
+row::mos XM10 pfet_01v8_lvt 0.93 0.35 1 MIRROR MIRROR VDD VDD
+row::mos XM11 pfet_01v8_lvt 0.93 0.35 1 PUSHPULL MIRROR VDD VDD
+row::mos XM12 nfet_01v8 3.56 0.35 1 PUSHPULL GAIN2 VSS VSS
 
 # decision stage
-row::mos XM13 pfet_01v8_lvt 0.48 0.35 1 DECIDE PUSHPULL VDD VDD
-# the two sink units XM14A and XM14B as two fingers of one device
-row::mos XM14 nfet_01v8 0.59 0.5 2 DECIDE LIMIT VSS VSS
+row::mos XM13 pfet_01v8_lvt 0.93 0.35 1 DECIDE PUSHPULL VDD VDD
+# the four sink units XM14A to XM14D as four fingers of one device
+row::mos XM14 nfet_01v8 0.59 0.5 4 DECIDE LIMIT VSS VSS
 
 # output inverters
 row::mos XM15 nfet_01v8 0.46 0.3 1 DECIDEB DECIDE VSS VSS

@@ -31,7 +31,8 @@ LIMIT = 0.8
 
 TAIL_CURRENT = 24e-6
 GAIN_CURRENT = 14e-6
-PUSH_PULL_CURRENT = 4e-6
+PUSH_PULL_CURRENT = 8e-6
+SINK_UNIT_CURRENT = 2e-6
 
 # The gain-stage load is a diode with a cross-coupled device of 0.6 times its current in
 # parallel. The loop gain of the pair of cross devices stays at 0.36, so there is no latch.
@@ -74,12 +75,14 @@ DEVICES = [
 
     # Decision stage: XM13 is a copy of the mirror diode, loaded by a sink of the same
     # current, so it switches where the push-pull output crosses the diode's own voltage.
-    # The sink is two copies of the bias diode XMB3.
+    # The sink is four copies of the bias diode XMB3.
     Device("XM13", "pfet", MIRROR_LENGTH, DECISION, MIRROR, VDD, VDD, same_as="XM10"),
-    Device("XMB2", "pfet", BIAS_LENGTH, LIMIT, BIAS, VDD, VDD, current=PUSH_PULL_CURRENT / 2),
-    Device("XMB3", "nfet", LIMIT_LENGTH, LIMIT, LIMIT, 0, 0, current=PUSH_PULL_CURRENT / 2),
+    Device("XMB2", "pfet", BIAS_LENGTH, LIMIT, BIAS, VDD, VDD, current=SINK_UNIT_CURRENT),
+    Device("XMB3", "nfet", LIMIT_LENGTH, LIMIT, LIMIT, 0, 0, current=SINK_UNIT_CURRENT),
     Device("XM14A", "nfet", LIMIT_LENGTH, DECISION, LIMIT, 0, 0, same_as="XMB3"),
     Device("XM14B", "nfet", LIMIT_LENGTH, DECISION, LIMIT, 0, 0, same_as="XMB3"),
+    Device("XM14C", "nfet", LIMIT_LENGTH, DECISION, LIMIT, 0, 0, same_as="XMB3"),
+    Device("XM14D", "nfet", LIMIT_LENGTH, DECISION, LIMIT, 0, 0, same_as="XMB3"),
 
     # output inverters, OUTB ahead of OUT
     Device("XM15", "nfet", 0.3, 0, VDD, 0, 0, resistance=3.2e3),

@@ -73,15 +73,17 @@ Each width is swept in ngspice at 1.62 V, ss, -40 C with every terminal held at 
 | XM6 | nfet (as XM5) | 0.35 | 2.2 | 0.75 | 0.75 | 0 | 0 | check | 4.36 uA |
 | XM7 | nfet | 0.35 | 1.45 | 0.75 | 0.75 | 0 | 0 | 2.625 uA | 2.62 uA |
 | XM8 | nfet (as XM7) | 0.35 | 1.45 | 0.75 | 0.75 | 0 | 0 | check | 2.62 uA |
-| XM9 | nfet | 0.35 | 2.02 | 0.8 | 0.75 | 0 | 0 | 4 uA | 3.99 uA |
-| XM12 | nfet (as XM9) | 0.35 | 2.02 | 0.8 | 0.75 | 0 | 0 | check | 3.99 uA |
-| XM10 | pfet | 0.35 | 0.48 | 0.8 | 0.8 | 1.62 | 1.62 | 4 uA | 3.98 uA |
-| XM11 | pfet (as XM10) | 0.35 | 0.48 | 0.8 | 0.8 | 1.62 | 1.62 | check | 3.98 uA |
-| XM13 | pfet (as XM10) | 0.35 | 0.48 | 0.81 | 0.8 | 1.62 | 1.62 | check | 3.97 uA |
+| XM9 | nfet | 0.35 | 3.56 | 0.8 | 0.75 | 0 | 0 | 8 uA | 8 uA |
+| XM12 | nfet (as XM9) | 0.35 | 3.56 | 0.8 | 0.75 | 0 | 0 | check | 8 uA |
+| XM10 | pfet | 0.35 | 0.93 | 0.8 | 0.8 | 1.62 | 1.62 | 8 uA | 8.03 uA |
+| XM11 | pfet (as XM10) | 0.35 | 0.93 | 0.8 | 0.8 | 1.62 | 1.62 | check | 8.03 uA |
+| XM13 | pfet (as XM10) | 0.35 | 0.93 | 0.81 | 0.8 | 1.62 | 1.62 | check | 7.99 uA |
 | XMB2 | pfet | 2 | 12.72 | 0.8 | 0.86 | 1.62 | 1.62 | 2 uA | 2 uA |
 | XMB3 | nfet | 0.5 | 0.59 | 0.8 | 0.8 | 0 | 0 | 2 uA | 2.01 uA |
 | XM14A | nfet (as XMB3) | 0.5 | 0.59 | 0.81 | 0.8 | 0 | 0 | check | 2.01 uA |
 | XM14B | nfet (as XMB3) | 0.5 | 0.59 | 0.81 | 0.8 | 0 | 0 | check | 2.01 uA |
+| XM14C | nfet (as XMB3) | 0.5 | 0.59 | 0.81 | 0.8 | 0 | 0 | check | 2.01 uA |
+| XM14D | nfet (as XMB3) | 0.5 | 0.59 | 0.81 | 0.8 | 0 | 0 | check | 2.01 uA |
 | XM15 | nfet | 0.3 | 0.46 | 0.01 | 1.62 | 0 | 0 | 3.2 kOhm | 3.22 kOhm |
 | XM16 | pfet | 0.35 | 1.07 | 1.61 | 0 | 1.62 | 1.62 | 4.8 kOhm | 4.81 kOhm |
 | XM17 | nfet | 0.15 | 0.65 | 0.01 | 1.62 | 0 | 0 | 1.5 kOhm | 1.5 kOhm |
