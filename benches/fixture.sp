@@ -1,4 +1,4 @@
-* Bench sources around the converter
+* Bench sources around the converter, whose instance XDUT each deck places
 .param csensor=5p ramp=0 tramp=5u refsel=0
 
 * supplies, ramping from zero over tramp where ramp=1
@@ -24,8 +24,13 @@ CPINP csp vss 0.5p
 VREFSEL refselsrc 0 PWL(0 {refsel*vdd*(1-ramp)} {tramp} {refsel*vdd})
 RREFSEL refselsrc refsel 1k
 
-XDUT vdd vss vref iref csn csp refsel osc capfreq
 
 * OSC load, a kit inverter with the devices of sky130_fd_sc_hd__inv_1
 XLOADN oscb osc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XLOADP oscb osc vload vload sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Run controls, read back by a deck's control section from an operating point: the time step is
+* 0.5 ns divided by step, and trap = 1 selects trapezoidal integration in place of Gear.
+.param step=1 trap=0
+VSTEP stepflag 0 {step}
+VTRAP trapflag 0 {trap}

@@ -1,12 +1,24 @@
 Linearity: periods at 2, 4, 6, 8 and 10 pF
 .include ../cells/capfreq.spice
 .include fixture.sp
+XDUT vdd vss vref iref csn csp refsel osc capfreq
+
+* Series-resistance case: the sensor moves into this branch, 1 kOhm in series with its plate.
+* The branch holds 1 aF for every other run.
+RSERIES csn seriesplate 1k
+CSERIES seriesplate csp 1e-18
 
 .ic v(csp)=0.6 v(csn)=0.6 v(xdut.inn)=0.6 v(osc)={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
+op
+let step_s = 0.5e-9 / v(stepflag)
+set tstep = "$&step_s"
+if v(trapflag) > 0.5
+  option method=trap
+end
 save v(osc)
 
 * three rising edges after the first ramp, whatever the capacitance
@@ -14,8 +26,31 @@ foreach picofarads 2 4 6 8 10
   let capacitance = $picofarads * 1e-12
   alter csense $&capacitance
   let stop = (1.8 * $picofarads + 0.5) * 1e-6
-  tran 2n $&stop
+  tran $tstep $&stop
   wrdata linearity_{$picofarads}p.txt v(osc)
+end
+
+* sensor-pin parasitics: 2 pF from each pin in place of 0.5 pF
+alter cpinn 2e-12
+alter cpinp 2e-12
+foreach picofarads 2 4 6 8 10
+  let capacitance = $picofarads * 1e-12
+  alter csense $&capacitance
+  let stop = (1.8 * $picofarads + 0.5) * 1e-6
+  tran $tstep $&stop
+  wrdata linearity_pins_{$picofarads}p.txt v(osc)
+end
+alter cpinn 0.5e-12
+alter cpinp 0.5e-12
+
+* the sensor behind 1 kOhm
+alter csense 1e-18
+foreach picofarads 2 4 6 8 10
+  let capacitance = $picofarads * 1e-12
+  alter cseries $&capacitance
+  let stop = (1.8 * $picofarads + 0.5) * 1e-6
+  tran $tstep $&stop
+  wrdata linearity_series_{$picofarads}p.txt v(osc)
 end
 .endc
 .end

@@ -114,10 +114,15 @@ def settled_periods(files, vdd):
     return found
 
 
+# the linearity bench's cases: the fixture's 0.5 pF per sensor pin, 2 pF per pin, and 1 kOhm in series
+LINEARITY_CASES = [("", ""), ("pins_", "pins_"), ("series_", "series_")]
+
+
 def linearity():
-    files = [(f"{picofarads}p", f"linearity_{picofarads}p.txt") for picofarads in LINEARITY_PF]
-    found = settled_periods(files, corner_vdd())
-    figure("nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
+    for prefix, name in LINEARITY_CASES:
+        files = [(f"{name}{picofarads}p", f"linearity_{prefix}{picofarads}p.txt") for picofarads in LINEARITY_PF]
+        found = settled_periods(files, corner_vdd())
+        figure(f"{name}nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
 
 
 def supply():

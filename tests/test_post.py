@@ -138,18 +138,23 @@ def test_conversion_figures(tmp_path, monkeypatch, capsys):
     assert printed["supply_power_uw"] == pytest.approx((150 + 2 * 90) / 3 * VDD, rel=2e-3)
 
 
-def test_linearity_figures(tmp_path, monkeypatch, capsys):
-    for picofarads in CAPACITANCE:
-        period = 0.6e-6 * picofarads + (0.012e-6 if picofarads == 6 else 0)
-        time, value = square(period, period / 2)
-        np.savetxt(tmp_path / f"linearity_{picofarads}p.txt", np.column_stack([time, value]))
+@pytest.mark.parametrize("bent", ["", "pins_", "series_"])
+def test_linearity_figures(tmp_path, monkeypatch, capsys, bent):
+    # one case bends at 6 pF, the others are straight, so each figure must come from its own files
+    for prefix in ["", "pins_", "series_"]:
+        for picofarads in CAPACITANCE:
+            period = 0.6e-6 * picofarads + (0.012e-6 if picofarads == 6 and prefix == bent else 0)
+            time, value = square(period, period / 2)
+            np.savetxt(tmp_path / f"linearity_{prefix}{picofarads}p.txt", np.column_stack([time, value]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     linearity()
     printed = printed_figures(capsys)
-    assert printed["period_6p_us"] == pytest.approx(3.612, rel=1e-4)
+    assert printed[f"period_{bent}6p_us"] == pytest.approx(3.612, rel=1e-4)
     expected = nonlinearity_pct(CAPACITANCE, [0.6 * c + (0.012 if c == 6 else 0) for c in CAPACITANCE])
-    assert printed["nonlinearity_pct"] == pytest.approx(expected, rel=1e-3)
+    for prefix in ["", "pins_", "series_"]:
+        wanted = expected if prefix == bent else 0
+        assert printed[f"{prefix}nonlinearity_pct"] == pytest.approx(wanted, rel=1e-3, abs=1e-3)
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch):
