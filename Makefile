@@ -7,7 +7,13 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := bias_mirror integrator_amp comparator
 
-.PHONY: converter test pytest layout signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check clean
+CROSSINGS := crossings/capfreq_crossings.toml
+CROSSING_CORNERS := ss_hv_cold ss_lv_hot ss_hv_hot ff_lv_hot ff_lv_cold ff_hv_cold tt_lv_cold tt_hv_hot \
+  ss_passives_low ff_passives_high
+CROSSING_BENCHES := conversion linearity stability startup
+
+.PHONY: converter test pytest layout signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check \
+  crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-split trapezoidal resolution loop-step clean
 
 # the converter at typical, printing the 5 pF period
 converter:
@@ -56,6 +62,36 @@ amp-loop:
 
 threshold-check:
 	$(SIM) threshold_check --corner ss_cold --samples 0
+
+# Corner crossings, outside CI: every crossing of the crossings configuration for the four shortest
+# benches (make -j4 crossings runs the benches side by side). A missed row is printed and recorded,
+# and the target fails at the end.
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+$(CROSSING_BENCHES:%=crossings-%): crossings-%:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 >build/crossings/$*_$$corner.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$*_$$corner.log; \
+	done; exit $$status
+
+# period sigma with mismatch in one block at a time, 30 seeds each
+mismatch-split:
+	$(SIM) mismatch_split --corner tt --samples 30 --at split=1,2,3,4,5,6
+
+# trapezoidal integration beside Gear, at the default and a quarter of the time step
+trapezoidal:
+	for corner in tt ss_cold; do for bench in conversion startup; do \
+	  $(SIM) $$bench --corner $$corner --samples 0 --at step=1,4 --at trap=0,1 || exit 1; done; done
+
+# the period figures against a half-step rerun
+resolution:
+	for corner in tt ss_cold ff_hot; do for bench in conversion linearity; do \
+	  $(SIM) $$bench --corner $$corner --samples 0 --at step=1,2 || exit 1; done; done
+
+# the closed loop's settling after each reversal of the current into INN
+loop-step:
+	for corner in tt ss_cold ff_hot; do $(SIM) loop_step --corner $$corner --samples 0 --at csensor=2e-12,1e-11 || exit 1; done
 
 clean:
 	rm -rf build

@@ -7,35 +7,52 @@
 *   PDIODE 0.79      PMOS diode gate
 *   PCAS 0.60        PMOS cascode gate
 *   NSRC1-5, NREP 0.27   NMOS cascode sources and their replica
+*   NMID1-6 0.035    middle of each composite NMOS unit
 *   PSRC1-2, PREP 1.42   PMOS cascode sources and their replica
 
+* Every NMOS mirror unit is a composite of two devices in series. XMN1 to XMN3, which set IUP
+* and IDN, are two L = 15 um devices each, since the models stop at L = 20 um and single units'
+* mismatch set most of the period sigma. The bias units XMN4 to XMN6 are two L = 10 um devices,
+* which track them over the corners and keep small the gate capacitance that the bench current
+* charges on IREF at power-up.
+
 * Reference branch
-* d 0.27 g 0.73 s 0 b 0, 2 uA
-XMN1 NSRC1 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.27 g 0.73 s 0.035 b 0, 2 uA
+XMN1A NSRC1 IREF NMID1 VSS sky130_fd_pr__nfet_01v8 L=15 W=18.2 ad=5.278 as=5.278 pd=36.98 ps=36.98
+* d 0.035 g 0.73 s 0 b 0, 2 uA
+XMN1B NMID1 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=15 W=20.39 ad=5.9131 as=5.9131 pd=41.36 ps=41.36
 * d 0.73 g 1.00 s 0.27 b 0, 2 uA
 XMNC1 IREF NCAS NSRC1 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.55 ad=2.4795 as=2.4795 pd=17.68 ps=17.68
 
 * IDN sink
-* d 0.27 g 0.73 s 0 b 0, 2 uA
-XMN2 NSRC2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.27 g 0.73 s 0.035 b 0, 2 uA
+XMN2A NSRC2 IREF NMID2 VSS sky130_fd_pr__nfet_01v8 L=15 W=18.2 ad=5.278 as=5.278 pd=36.98 ps=36.98
+* d 0.035 g 0.73 s 0 b 0, 2 uA
+XMN2B NMID2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=15 W=20.39 ad=5.9131 as=5.9131 pd=41.36 ps=41.36
 * d 0.59 g 1.00 s 0.27 b 0, 2 uA
 XMNC2 IDN NCAS NSRC2 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.66 ad=2.5114 as=2.5114 pd=17.9 ps=17.9
 
 * PMOS mirror feed
-* d 0.27 g 0.73 s 0 b 0, 2 uA
-XMN3 NSRC3 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.27 g 0.73 s 0.035 b 0, 2 uA
+XMN3A NSRC3 IREF NMID3 VSS sky130_fd_pr__nfet_01v8 L=15 W=18.2 ad=5.278 as=5.278 pd=36.98 ps=36.98
+* d 0.035 g 0.73 s 0 b 0, 2 uA
+XMN3B NMID3 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=15 W=20.39 ad=5.9131 as=5.9131 pd=41.36 ps=41.36
 * d 0.79 g 1.00 s 0.27 b 0, 2 uA
 XMNC3 PDIODE NCAS NSRC3 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
 
 * Amplifier bias
-* d 0.27 g 0.73 s 0 b 0, 2 uA
-XMN4 NSRC4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.27 g 0.73 s 0.035 b 0, 2 uA
+XMN4A NSRC4 IREF NMID4 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
+* d 0.035 g 0.73 s 0 b 0, 2 uA
+XMN4B NMID4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
 * d 0.80 g 1.00 s 0.27 b 0, 2 uA
 XMNC4 IB_AMP NCAS NSRC4 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
 
 * Comparator bias
-* d 0.27 g 0.73 s 0 b 0, 2 uA
-XMN5 NSRC5 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.27 g 0.73 s 0.035 b 0, 2 uA
+XMN5A NSRC5 IREF NMID5 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
+* d 0.035 g 0.73 s 0 b 0, 2 uA
+XMN5B NMID5 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
 * d 0.80 g 1.00 s 0.27 b 0, 2 uA
 XMNC5 IB_CMP NCAS NSRC5 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
 
@@ -63,8 +80,10 @@ XMNB NCAS NCAS NREP VSS sky130_fd_pr__nfet_01v8 L=4 W=8.39 ad=2.4331 as=2.4331 p
 XMNT NREP NCAS VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.87 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
 
 * PMOS cascode gate, the same arrangement from VDD
-* d 0.60 g 0.73 s 0 b 0, 2.03 uA
-XMN6 PCAS IREF VSS VSS sky130_fd_pr__nfet_01v8 L=18 W=11.13 ad=3.2277 as=3.2277 pd=22.84 ps=22.84
+* d 0.60 g 0.73 s 0.035 b 0, 2.03 uA
+XMN6A PCAS IREF NMID6 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
+* d 0.035 g 0.73 s 0 b 0, 2.03 uA
+XMN6B NMID6 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
 * d 0.60 g 0.60 s 1.42 b 1.62, 2 uA
 XMPB PCAS PCAS PREP VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=18.12 ad=5.2548 as=5.2548 pd=36.82 ps=36.82
 * d 1.42 g 0.60 s 1.62 b 1.62, 2 uA

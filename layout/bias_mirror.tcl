@@ -4,15 +4,21 @@ load bias_mirror -force
 units microns
 snap microns
 
-# NMOS mirror units, reference in the middle
-row::dummy DN1 nfet_01v8 11.13 18 1 VSS
-row::mos XMN4 nfet_01v8 11.13 18 1 NSRC4 IREF VSS VSS
-row::mos XMN2 nfet_01v8 11.13 18 1 NSRC2 IREF VSS VSS
-row::mos XMN1 nfet_01v8 11.13 18 1 NSRC1 IREF VSS VSS
-row::mos XMN3 nfet_01v8 11.13 18 1 NSRC3 IREF VSS VSS
-row::mos XMN5 nfet_01v8 11.13 18 1 NSRC5 IREF VSS VSS
-row::mos XMN6 nfet_01v8 11.13 18 1 PCAS IREF VSS VSS
-row::dummy DN2 nfet_01v8 11.13 18 1 VSS
+# NMOS mirror units, each two devices in series, the reference and the two currents in the middle
+row::dummy DN1 nfet_01v8 13.77 10 1 VSS
+row::mos XMN4A nfet_01v8 12.4 10 1 NSRC4 IREF NMID4 VSS
+row::mos XMN4B nfet_01v8 13.77 10 1 NMID4 IREF VSS VSS
+row::mos XMN2A nfet_01v8 18.2 15 1 NSRC2 IREF NMID2 VSS
+row::mos XMN2B nfet_01v8 20.39 15 1 NMID2 IREF VSS VSS
+row::mos XMN1A nfet_01v8 18.2 15 1 NSRC1 IREF NMID1 VSS
+row::mos XMN1B nfet_01v8 20.39 15 1 NMID1 IREF VSS VSS
+row::mos XMN3A nfet_01v8 18.2 15 1 NSRC3 IREF NMID3 VSS
+row::mos XMN3B nfet_01v8 20.39 15 1 NMID3 IREF VSS VSS
+row::mos XMN5A nfet_01v8 12.4 10 1 NSRC5 IREF NMID5 VSS
+row::mos XMN5B nfet_01v8 13.77 10 1 NMID5 IREF VSS VSS
+row::mos XMN6A nfet_01v8 12.4 10 1 PCAS IREF NMID6 VSS
+row::mos XMN6B nfet_01v8 13.77 10 1 NMID6 IREF VSS VSS
+row::dummy DN2 nfet_01v8 13.77 10 1 VSS
 
 # NMOS cascodes and their gate replica
 row::mos XMNC4 nfet_01v8 8.51 4 1 IB_AMP NCAS NSRC4 VSS

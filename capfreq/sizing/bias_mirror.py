@@ -12,6 +12,15 @@ NCAS = 1.00
 PDIODE = 0.79
 PCAS = 0.60
 
+# The three NMOS units that set IUP and IDN (XMN1, the reference, and XMN2 and XMN3) are each two
+# L = 15 um devices in series, a composite of 30 um, because their mismatch set most of the period
+# sigma and the models stop at L = 20 um. The bias units XMN4 to XMN6 are two L = 10 um devices,
+# which track the others over the corners while the gate capacitance on IREF, which the 2 uA bench
+# current charges at power-up, stays small. NMID is the node inside each composite.
+NMID = 0.035
+COMPOSITE_UNIT = 15
+BIAS_UNIT = 10
+
 # cascode sources, also the replica nodes NREP and PREP of the cascode-gate stacks
 NSOURCE = 0.27
 PSOURCE = 1.42
@@ -33,13 +42,19 @@ PMOS_UNIT = 20
 PMOS_CASCODE = 4
 
 DEVICES = [
-    # NMOS mirror units
-    Device("XMN1", "nfet", NMOS_UNIT, NSOURCE, IREF, 0, 0, current=BRANCH),
-    Device("XMN2", "nfet", NMOS_UNIT, NSOURCE, IREF, 0, 0, current=BRANCH),
-    Device("XMN3", "nfet", NMOS_UNIT, NSOURCE, IREF, 0, 0, current=BRANCH),
-    Device("XMN4", "nfet", NMOS_UNIT, NSOURCE, IREF, 0, 0, current=BRANCH),
-    Device("XMN5", "nfet", NMOS_UNIT, NSOURCE, IREF, 0, 0, current=BRANCH),
-    Device("XMN6", "nfet", NMOS_UNIT, PCAS, IREF, 0, 0, same_as="XMN1"),
+    # NMOS mirror units: composites for the currents, single devices for the biases
+    Device("XMN1A", "nfet", COMPOSITE_UNIT, NSOURCE, IREF, NMID, 0, current=BRANCH),
+    Device("XMN1B", "nfet", COMPOSITE_UNIT, NMID, IREF, 0, 0, current=BRANCH),
+    Device("XMN2A", "nfet", COMPOSITE_UNIT, NSOURCE, IREF, NMID, 0, same_as="XMN1A"),
+    Device("XMN2B", "nfet", COMPOSITE_UNIT, NMID, IREF, 0, 0, same_as="XMN1B"),
+    Device("XMN3A", "nfet", COMPOSITE_UNIT, NSOURCE, IREF, NMID, 0, same_as="XMN1A"),
+    Device("XMN3B", "nfet", COMPOSITE_UNIT, NMID, IREF, 0, 0, same_as="XMN1B"),
+    Device("XMN4A", "nfet", BIAS_UNIT, NSOURCE, IREF, NMID, 0, current=BRANCH),
+    Device("XMN4B", "nfet", BIAS_UNIT, NMID, IREF, 0, 0, current=BRANCH),
+    Device("XMN5A", "nfet", BIAS_UNIT, NSOURCE, IREF, NMID, 0, same_as="XMN4A"),
+    Device("XMN5B", "nfet", BIAS_UNIT, NMID, IREF, 0, 0, same_as="XMN4B"),
+    Device("XMN6A", "nfet", BIAS_UNIT, PCAS, IREF, NMID, 0, same_as="XMN4A"),
+    Device("XMN6B", "nfet", BIAS_UNIT, NMID, IREF, 0, 0, same_as="XMN4B"),
 
     # NMOS cascodes
     Device("XMNC1", "nfet", NMOS_CASCODE, IREF, NCAS, NSOURCE, 0, current=BRANCH),
