@@ -16,29 +16,41 @@ SPICE on the kit's own devices, and each width was found by sweeping it in ngspi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capfreq.toml` on the schematic netlists (with estimated wire
-loads), run on 2026-12-25 on the circuits of commit 36f6cee. No block is drawn yet, so no figure comes from an
-extracted layout, and the model is not built, so none comes from the model.
+Every figure below comes from `signoff run signoff/capfreq.toml` on the circuits of commit 05e9f66. The
+integrator amplifier, the comparator and the bias mirror are drawn, and every row simulates their
+capacitance extraction ("extracted" below). The ladder, steering and mux stay schematic with estimated
+wire loads, as do the top level's wires. The model is not built, so no figure comes from it.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Period at 5 pF | 2.91 to 3.09 us | 3.056 us | tt |
-| Supply power at 5 pF | at most 300 uW | 205 uW | tt |
-| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.46% | tt |
-| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.041% FS (0.010 at ss_cold, 0.019 at ff_hot) | every corner |
-| Period change from 1.62 to 1.98 V | at most 0.3% | 0.075% | tt |
-| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 33 ppm/C, on the schematic (the specification holds it to the extracted core) | tt |
-| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 73 deg (least, ff_hot, 10 pF) | every corner |
-| Start-up to the first period within 1% | at most 20 us | 13.8 us (least margin, ss_cold) | every corner |
+| Period at 5 pF | 2.91 to 3.09 us | 3.0706 us, extracted, 19 ns inside the limit | tt |
+| Supply power at 5 pF | at most 300 uW | 237 uW, extracted | tt |
+| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.24%, extracted (goal 0.4%) | tt |
+| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.010% FS at tt, 0.013 at ss_cold, 0.017 at ff_hot, extracted | every corner |
+| Period change from 1.62 to 1.98 V | at most 0.3% | 0.15%, extracted | tt |
+| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 38.3 ppm/C on the extracted core, 21.7 ppm/C inside the limit | tt |
+| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 60.5 deg (least, ff_hot, 10 pF), extracted; gain margin 18.3 dB | every corner |
+| Start-up to the first period within 1% | at most 20 us | 17.3 us (least margin, ss_cold), extracted | every corner |
 | Model agreement, production count, test logic, reset, flow | | not built yet | |
 
 The signoff verdict is SIGNOFF OPEN: every row that has a bench is met, and the rows of the parts not built
-yet stand in signoff/pending, which CI prints.
+yet stand in signoff/pending, which CI prints. The sensitivity of the nonlinearity to the sensor's pins is
+0.065 to 0.072% FS with 2 pF from each pin to VSS and 0.010 to 0.031% FS with 1 kOhm in series with the
+sensor, from the same run.
+
+The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS on
+the same commit), with DRC in KLayout's deck and Magic's rules, LVS by netgen and a row of their own:
+
+| Block | Area | Own row, drawn and extracted |
+|---|---|---|
+| bias_mirror | 27,473 um2 | IUP, IDN, IB_AMP and IB_CMP within 0.37% of 2 uA at every corner (limit 1%) |
+| integrator_amp | 2,499 um2 | open-loop gain in the integrator's loop at least 61.7 dB (limit 60 dB) |
+| comparator | 7,940 um2 | 8.4 to 8.7 ns a threshold on the 0.4 V/us ramp (limit 9 ns) |
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with NumPy and pytest, GNU
-make, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the
+The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT` (sky130A), Python
+3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the
 specification over corners and mismatch and ends with a verdict line. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
@@ -49,11 +61,17 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make converter` | runs the whole converter at 5 pF at the typical corner and prints its period and supply power |
-| `make test` | runs pytest and then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the three core blocks from layout/ into build/layout/ (GDS) |
+| `make test` | runs pytest, draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make size` | sweeps every device width at 1.62 V, ss, -40 C and writes the table in doc/sizing.md |
-| `make block-runs` | the comparator ramp, bias mirror, amplifier loop and threshold runs recorded in doc/block-runs.md |
+| `make block-runs` | the comparator ramp, bias mirror, amplifier loop and threshold runs of the block-run record |
+| `make -j4 crossings` | the conversion, linearity, stability and start-up benches at the ten corner crossings of the crossing record |
+| `make mismatch-split` | the 30-seed period sigma with mismatch in one block at a time |
+| `make trapezoidal`, `make resolution` | trapezoidal integration beside Gear, and the period figures against a half-step rerun |
+| `make loop-step` | the integrator loop's settling after each reversal of the current into the sensor |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. The targets after `make test`
+run outside CI, and their results are recorded in doc/.
 
 ## How it works
 
@@ -66,14 +84,14 @@ the oscillator never chatters. The period is
     T = 2 C dV / I + 2 (t_up + t_dn) + 4 / (beta wu)
 
 with dV = 0.6 V, t_up and t_dn the comparator's delays at each threshold and beta wu the integrator loop's
-crossover. The delay terms do not depend on C, so they fall into the offset of the best-fit line. At tt they
-add about 56 ns to the 3.0 us period.
+crossover. The delay terms do not depend on C, so they fall into the offset of the best-fit line. At tt, with
+the drawn comparator, they add about 60 ns to the 3.0 us period.
 
 | Block | Ports | Function |
 |---|---|---|
-| bias_mirror | VDD VSS IREF IUP IDN IB_AMP IB_CMP | Wide-swing cascode mirror of the 2 uA bench current. Five NMOS outputs and a low-Vt PMOS output, cascode gates from replica stacks |
-| integrator_amp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp with a low-Vt PMOS input pair and a transmission-gate nulling resistor, 10 uA tail and 50 uA second stage |
-| comparator | VDD VSS INP INN IB OUT OUTB | Low-Vt PMOS preamplifier with resistor loads, a gain stage, a push-pull stage and a decision stage. OUTB leads OUT by one inverter |
+| bias_mirror | VDD VSS IREF IUP IDN IB_AMP IB_CMP | Wide-swing cascode mirror of the 2 uA bench current. Five NMOS outputs and a low-Vt PMOS output, every NMOS unit two devices in series, cascode gates from replica stacks |
+| integrator_amp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp with a low-Vt PMOS input pair, 10 uA tail and 50 uA second stage, and a transmission-gate nulling resistor whose gate comes from a replica of its overdrive |
+| comparator | VDD VSS INP INN IB OUT OUTB | Low-Vt PMOS preamplifier with resistor loads, a gain stage at 14 uA, a push-pull stage and a decision stage at 8 uA. OUTB leads OUT by one inverter |
 | threshold_ladder | VREF VSS SEL SELB VTH VMID | res_high_po string of eight equal units on VREF, 1 pF on each threshold tap, 2 pF on VMID, transmission gates for 0.3 and 0.9 V |
 | steering | VDD VSS IUP IDN IFORCE CH CHB | Switches at 0.6 V and dump loads that keep both sources running near their working potentials |
 | cap_mux | VDD VSS IFORCE INN CSN AOUT REFSEL | Force and sense switches at the virtual ground for the sensor and for the on-chip 5 pF MIM (four 1.25 pF units) |
@@ -88,9 +106,23 @@ Each device is sized by potential distribution, after "Simulator Based Simplifie
 2-Stage Opamp" (Mal, Mondal, Hari and Todani), Section III. Every node potential of a block is preset at
 1.62 V, ss, -40 C, and ngspice sweeps each width until the device carries its branch current. Switches,
 including the nulling transmission gate, are swept for their on-resistance at the voltage they pass. The
-potentials and currents live in capfreq/sizing/, and `make size` writes the widths to doc/sizing.md. The
-comment above each device in cells/ gives its potentials and current. Where a width came out unreasonable, the
-potentials or the topology were moved, never the sizing corner (doc/failures.md).
+potentials and currents live in capfreq/sizing/, and `make size` writes the widths to the sizing table in
+doc/. The comment above each device in cells/ gives its potentials and current. Where a width came out
+unreasonable, the potentials or the topology were moved, never the sizing corner (see the failure notes).
+
+## Layout
+
+integrator_amp, comparator and bias_mirror are drawn by one short Magic script each in layout/, which place
+the kit's own device generators in a single row, each device in its own guard ring, and wire them with
+straight metal: every terminal climbs a metal3 strap into a channel above the row, where each net has one
+metal4 track (layout/wiring.tcl holds the placing and wiring procedures that the three scripts share). The
+input pairs of the amplifier and the comparator are split into halves placed ABBA, the comparator's load
+resistors sit at either end of its pair, and the mirror's units lie between dummies with the reference in
+the middle. The amplifier's nulling gate and Miller capacitor sit beside its second stage. In the
+comparator every device hangs from the top of the row and the fastest nets take the lowest tracks, which
+keeps their wiring short. `make layout` writes the GDS to build/, which is never committed. Each block has a
+configuration of kind analog in signoff/ with DRC, LVS and extraction, and its layout key in the
+converter's configuration, so every row simulates the extraction.
 
 ## Benches
 
@@ -106,12 +138,16 @@ which have their own pytest cases.
 | linearity | nonlinearity | 2, 4, 6, 8 and 10 pF in one run, with a least-squares line in Python |
 | supply | supply_change | 5 pF at 1.62 V and at 1.98 V |
 | drift | drift | 5 pF at -40, 0, 27, 55 and 85 C, box method |
-| stability | phase_margin | loop gain broken at INN, AOUT held at 0.3, 0.6 and 0.9 V, and the reference selected |
+| stability | phase_margin | loop gain by double injection between INN and the amplifier's gate, AOUT held at 0.3, 0.6 and 0.9 V, and the reference selected; crossover, phase and gain margin |
 | startup | startup | 40 us from a 5 us supply ramp, printing the settled period it compares with |
+
+The linearity bench also runs the sensor with 2 pF on each pin and with 1 kOhm in series, and the
+transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity. The
+mismatch-split and loop-step decks and the block-run decks run only from the make targets.
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet: the drawn and extracted core, the
-model, the test logic with its benches and flow, the production bench, the four planted faults and the
-datasheet. The design review of the plan, with the run or test that covers each case, is in
-doc/design_review.rst.
+signoff/pending lists every row and part that is not met or not built yet: the model, the test logic with
+its benches and flow, the production bench, the two remaining planted faults and the datasheet. The design
+review table, with the run or test that covers each case, the failure notes, the block-run record and the
+crossing record are in doc/.

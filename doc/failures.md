@@ -26,6 +26,21 @@ threshold magnitude of about 0.26 V at ff_hot. The preset Vsd of the PMOS units 
 so the mirror has a state with no current. A follower from VDD with its gate on IREF (XMS) pulls the cascode
 gate up while IREF is high and is off in operation.
 
+**Period sigma set by the NMOS units.** With the benches at a 0.5 ns step the 30-seed period sigma
+was 0.49% at tt. A run with mismatch in one block at a time (`make mismatch-split`) put 0.48% of it in
+the bias mirror, and a run with mismatch in one group of mirror devices at a time put 0.38% in the NMOS
+units, 0.19% in the PMOS units and under 0.1% in each set of cascodes. Three times the NMOS width at the
+same length did not help (IDN sigma 0.41% against 0.38%), because the units then ran deeper in weak
+inversion, and the models stop at L = 20 um. Every NMOS unit is now a composite of two devices in series.
+
+**Start-up slowed by the composites.** The first composites, two L = 18 um devices for every unit, gave
+a period sigma of 0.26% but a start-up of 25.2 us at ss_cold against the 20 us limit. Before the mirror
+conducts, the 2 uA bench current charges the gates on IREF, about 42 pF with those composites. XMN1 to
+XMN3, which set IUP and IDN, are now two L = 15 um devices each (2.9 times the area of a single unit),
+and the bias units XMN4 to XMN6 two L = 10 um devices. With single bias units IB_AMP and IB_CMP ran 4%
+high at ff_hot, since a single device does not track a composite over the corners. The converter now
+gives 0.24% and starts in 17.3 us at ss_cold.
+
 ## integrator_amp
 
 **Headroom fault in the second stage.** With the first-stage drains preset at 0.65 V, the second-stage NMOS
@@ -50,6 +65,18 @@ cut reaches 22.8 MHz, limited by the second stage's gm (about 0.8 mS at 50 uA) a
 trial with 100 uA in the second stage reached only 31.6 MHz. The loop term 4/(beta wu) is then about 28 ns a
 period instead of 14 ns. It is left as it is, and its share of the period error and drift is tracked in the
 conversion and drift benches.
+
+**Nulling zero below the output pole at ss_cold.** The stability bench of the first build showed the
+loop gain within 1 dB of 0 dB from about 30 to 56 MHz at ss_cold, with a gain margin near 11 dB once
+the loop was broken with every load kept. The nulling pfet's gate sat at VSS, so its resistance rose
+to 17 kOhm at ss_cold and fell at ff_hot, while 1/gm of the second stage moves the other way. Its gate
+now comes from a replica (XM8, XM11, XMD, XM12): a diode pfet of the same length hangs below a copy of
+the second stage's gate potential, so the nulling pfet runs at a fixed overdrive. The pfet was widened
+to 14.08 um for 4 kOhm at ss_cold. The least margins are now 60.4 deg and 18.3 dB (ff_hot, 10 pF).
+
+**Crossover raised at equal current, and given up.** A trial with the input pair widened from 18.34 to
+40 um, toward weak inversion, raised the crossover from 25.9 to 29.8 MHz at tt with 10 pF, but the phase
+margin fell to 56 deg at ff_hot, under the 60 deg goal. The pair was kept.
 
 **IREF ran away at power-up.** The first start-up run stopped at 0.85 us with "timestep too small". The bench
 current is present before the supply, and with the NMOS cascode gate still low the reference cascode is off,
@@ -87,6 +114,34 @@ decision stage's tracking. Equal devices and repeated copies of one unit are use
 **Offset difference between thresholds.** With an L = 0.35 um pair its sigma was 0.65 mV over 30 seeds,
 because the preamplifier gain changed by 10% between the thresholds. An L = 0.4 um pair gives 0.40 mV.
 
+**Delay goal missed at tt on the schematic.** The first build took 6.3 ns a threshold at tt on the
+0.4 V/us ramp. A wider gain-stage tail alone (7 to 10 uA) made t_up slower and the offset ten times
+larger, a doubled decision stage alone and a stronger cross-coupled load were slower too, and a shorter
+gain pair gained only 0.05 ns. The gain stage at 14 uA, sized again at its presets, and decision sinks
+at L = 0.5 um (LIMIT preset at 0.8 V) gave 5.8 ns.
+
+**Three times slower once drawn.** The first extraction of the drawn comparator gave 24 to 26 ns a
+threshold. Every strap climbed from its device to a channel above the 28 um load resistors, and GAIN,
+PUSHPULL and DECIDE carried 10 to 20 fF of wiring against the 1 to 3 fF of the estimates. Devices now
+hang from the top of the row, the fastest nets take the lowest tracks, the four decision sinks are one
+four-finger device, and neighbouring NMOS sit closer. That brought it to 9.6 ns, and the push-pull and
+decision stages at 8 uA (18 uW more) to 8.4 to 8.7 ns. The drift on the extracted core fell from 47 to
+35 ppm/C with the second step, which is why the current was kept.
+
+## Layout
+
+**Guard rings left floating.** The first bias mirror failed LVS with the substrate and one n-well
+unconnected. A single finger's ring strap sat past the end of its ring's metal bar. The bar now runs on
+in metal1 to the strap wherever the strap lies outside it.
+
+**Vias dropped off the grid.** The comparator's input pair had its sources and drains open in LVS. With
+a 12.145 um finger the centre of the diffusion falls on 2.5 nm, and Magic dropped every via2 box whose
+edges left the 5 nm grid. Via centres now sit on a 10 nm grid, with their metal around them.
+
+**Spacing between neighbours.** KLayout and Magic found n-wells of neighbouring PMOS 1.235 um apart, under
+1.27 um, metal4 tracks of single-terminal nets under the least area, metal2 notches where a via pad stood
+proud of a bar by 5 nm, and via1 stacks off centre in their metal. Each was fixed in the wiring script.
+
 ## Converter
 
 **Comparator three times slower in the loop than on its bench.** The conversion run at tt gave 3.086 us, only
@@ -104,6 +159,17 @@ so the first edge at the selector is the complementary one, whose charge pushes 
 crossings. The period came to 3.056 us at tt and the overshoot past each threshold to 9 to 10 mV.
 
 ## Benches
+
+**Period figures moved with the time step.** The period at tt was 3.0670 us with a 2 ns step, 3.0698 us
+at 1 ns and 3.0704 us at 0.5 and 0.25 ns, and the nonlinearity 0.027% FS at 2 ns against 0.010 to 0.014%
+below 1 ns. The benches now step at 0.5 ns, where a half-step rerun moves the nonlinearity by 0.002% FS.
+The supply change rose from 0.08 to 0.21% with the finer step, before the mirror changes took it to 0.15%.
+
+**Loop step with an inductor to hold the level.** A closed-loop step on the amplifier's input, with AOUT
+held at DC through a large inductor, stopped with "timestep too small" in its first picoseconds under
+both Gear and trapezoidal integration, at some corners and not others. The loop's step response is now
+taken where the converter makes it: the settling of INN after each reversal of the current into the
+sensor.
 
 **False glitches on OSC.** The first linearity run at tt gave 1.25 us at 4 pF and 3.06 us at 10 pF, because
 OSC showed 3 ns runt pulses at some upper crossings. The saved waveforms showed OSC and VTH alternating in sign
