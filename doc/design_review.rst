@@ -128,8 +128,9 @@ The first build
        potential, so its resistance follows 1/gm6. Goals of 60 deg and 10 dB.
      - Sign-off run: least phase margin 60.5 deg and gain margin 18.3 dB (ff_hot, 10 pF), both goals met.
        ``make crossings``: least 60.4 deg (ss with low passives) and 18.2 dB (ff at 1.62 V, 85 C).
-       ``make loop-step``: after each reversal of the current into INN the virtual ground settles to
-       10% of its kick in 6 to 27 ns with no ringing, at tt, ss_cold and ff_hot, 2 and 10 pF
+       ``make loop-step``: after each reversal of the current into the sensor, INN kicks by 3 to 23 mV and
+       settles to within 10% of the kick in 6.3 to 27.4 ns at tt, ss_cold and ff_hot with 2 and 10 pF.
+       A loop near first order with a 20 to 26 MHz crossover would take 14 to 18 ns
    * - 14
      - The loop crossover is 23 MHz against the 45 MHz budget, and parasitics on the sensor's pins bend the
        line through the 1/C part of the loop lag.
@@ -174,7 +175,9 @@ The first build
      - minor
      - The benches step at 0.5 ns (a ``step`` parameter divides it), and the edges are linear
        interpolations of the samples either side of VDD/2.
-     - RESOLUTION
+     - ``make resolution``: nonlinearity 0.0099 and 0.0101% FS at tt, 0.0130 and 0.0133 at ss_cold, 0.0168
+       and 0.0183 at ff_hot, at 0.5 and 0.25 ns, each pair within 0.005% FS. The 5 pF period moves by at
+       most 0.9 ns (3.0705 and 3.0714 us at ff_hot)
 
 The plan for the drawn core and the model
 -----------------------------------------
@@ -198,9 +201,12 @@ The plan for the drawn core and the model
      - A circuit fault patched into a drawn block's cell is never simulated, since every row runs its
        extraction.
      - serious
-     - The planted circuit fault sits in the steering, which stays schematic: the sink switches take each
-       other's gate, and the ramp stops.
-     - Sign-off run, faults: steering_sink_gates fails the start-up row at every corner
+     - The planted circuit fault sits in the mux, which stays schematic: two of the reference's four MIM
+       units have their bottom plate on VSS, which loads AOUT with 2.5 pF. A first choice, the steering's
+       sink switches on each other's gate, stopped the ramp, so the start-up bench found no period and
+       errored at every corner, which is no catch.
+     - Sign-off run, faults: reference_plates_on_vss fails the phase-margin row at every corner (46.3, 50.1
+       and 43.9 deg at tt, ss_cold and ff_hot, each with 10 pF)
    * - 21
      - LVS of a drawn block would compare against a cell that still holds estimated wire loads and plate
        estimates, which are ideal elements.
