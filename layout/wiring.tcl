@@ -1,8 +1,5 @@
 # Row placement of the kit's device generators and straight-metal wiring, shared by the block scripts.
-#
-# Every device sits in one row with its own guard ring. Each terminal is lifted to a metal3 strap
-# that runs straight up into the channel above the row, where every net has one metal4 track.
-# Straps of one device sit at distinct x and devices never share x, so no two nets cross on a layer.
+# Terminals climb metal3 straps to one metal4 track a net above the row; no two straps share an x.
 
 namespace eval row {
     variable cursor 0.0
@@ -90,12 +87,14 @@ proc row::generate {name model parameters} {
 # and the guard ring's metal bar are both at the bottom, which leaves the top for a drain bar.
 proc row::mos {name model w l nf drain gate source bulk} {
     variable cursor
-    variable gap
     variable pitch
     variable top
-
     variable close
     variable well
+
+    # The generator alternates the gate contacts of short fingers, which the gate bar below assumes
+    # are all at the bottom.
+    if {$nf > 1 && $l < 0.35} {error "$name: fingers under 0.35 um need their own gate wiring"}
 
     # a single finger's source strap sits left of its ring
     if {$nf == 1} {set cursor [expr {$cursor + 0.7}]}
