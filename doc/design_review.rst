@@ -149,12 +149,14 @@ The first build
        In layout the devices hang from the top of the row and the fastest nets take the lowest tracks.
        The drawn comparator does not meet 6 ns; its own row holds it to 9 ns, the delay the converter's
        rows are signed off with.
-     - ``make comparator-ramp``: 5.8 ns at tt on the schematic with estimated loads before the 8 uA step.
-       ``signoff run signoff/comparator.toml``: 8.4 to 8.7 ns drawn and extracted. Sign-off run: 5 pF
+     - ``signoff sim signoff/capfreq.toml comparator_ramp --corner tt``: 5.8 ns on the schematic with its
+       estimated loads, at commit f0d521f before the 8 uA step; 4.9 ns on the present schematic, which has
+       no wire loads (``--schematic``). ``signoff run signoff/comparator.toml``: 8.4 to 8.7 ns drawn and
+       extracted. Sign-off run: 5 pF
        period 3.0706 us at tt (19 ns inside 3.09 us) and drift 38.3 ppm/C (21.7 ppm/C inside 60), both on
        the extracted core
    * - 16
-     - The period sigma was 0.46% against a 0.4% budget and nobody knew which block set it.
+     - The period sigma was 0.46% against a 0.4% budget, and which block set it was not known.
      - minor
      - ``make mismatch-split`` runs 30 seeds with mismatch in one block at a time. The bias mirror's NMOS
        units set most of it, and each is now a composite of two devices in series.
@@ -164,8 +166,9 @@ The first build
    * - 17
      - Every run used Gear integration, which damps ringing that trapezoidal integration would show.
      - minor
-     - One trapezoidal run at the benches' step and at a quarter of it, beside Gear. No ringing or runt
-       pulse showed, since every period agreed within 1% in each run.
+     - One trapezoidal run at the benches' step and at a quarter of it, beside Gear. The trapezoidal
+       waveforms show one edge of each sign a period and no high phase under 1.4 us, so no ringing or
+       runt pulse, and Gear was kept.
      - ``make trapezoidal``: 5 pF period at tt 3.0706 (Gear) and 3.0710 us (trapezoidal) at 0.5 ns, 3.0708
        and 3.0707 us at 0.125 ns; at ss_cold 3.0637, 3.0643, 3.0643 and 3.0643 us. Start-up 14.89 us at tt
        and 17.35 us at ss_cold in all four runs
