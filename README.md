@@ -43,7 +43,7 @@ the same commit), with DRC in KLayout's deck and Magic's rules, LVS by netgen an
 
 | Block | Area | Own row, drawn and extracted |
 |---|---|---|
-| bias_mirror | 27,473 um2 | IUP, IDN, IB_AMP and IB_CMP within 0.37% of 2 uA at every corner (limit 1%) |
+| bias_mirror | 27,473 um2 | IUP, IDN, IB_AMP and IB_CMP within 0.54% of 2 uA at every corner (limit 1%) |
 | integrator_amp | 2,499 um2 | open-loop gain in the integrator's loop at least 61.7 dB (limit 60 dB) |
 | comparator | 7,940 um2 | 8.4 to 8.7 ns a threshold on the 0.4 V/us ramp (limit 9 ns) |
 
