@@ -115,14 +115,14 @@ def settled_periods(files, vdd):
 
 
 # the linearity bench's cases: the fixture's 0.5 pF per sensor pin, 2 pF per pin, and 1 kOhm in series
-LINEARITY_CASES = [("", ""), ("pins_", "pins_"), ("series_", "series_")]
+LINEARITY_CASES = ["", "pins_", "series_"]
 
 
 def linearity():
-    for prefix, name in LINEARITY_CASES:
-        files = [(f"{name}{picofarads}p", f"linearity_{prefix}{picofarads}p.txt") for picofarads in LINEARITY_PF]
+    for case in LINEARITY_CASES:
+        files = [(f"{case}{picofarads}p", f"linearity_{case}{picofarads}p.txt") for picofarads in LINEARITY_PF]
         found = settled_periods(files, corner_vdd())
-        figure(f"{name}nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
+        figure(f"{case}nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
 
 
 def supply():

@@ -30,6 +30,8 @@ XM6 OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20.14 ad=5.841 as=5.841 p
 XMRP STAGE1 VNULL MILLER MILLER sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14.08 ad=4.0832 as=4.0832 pd=28.74 ps=28.74
 * passes 0.75 V, 300 kOhm
 XMRN STAGE1 VDD MILLER VSS sky130_fd_pr__nfet_01v8 L=4 W=0.59 ad=0.171 as=0.171 pd=1.76 ps=1.76
+* Miller capacitor, 0.32 pF
+XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
 
 * Nulling gate replica. XM11 copies the second stage's gate potential at 2 uA and XMD, a diode of
 * the nulling pfet's length, hangs its overdrive below it, so XMRP's resistance follows 1/gm6.
@@ -42,6 +44,5 @@ XM11 REPLICA REPLICA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.28 ad=0.3712 as=0
 XMD VNULL VNULL REPLICA REPLICA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.61 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
 * d 0.05 g 0.75 s 0 b 0, 2 uA
 XM12 VNULL REPLICA VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
 
 .ends integrator_amp
