@@ -1,4 +1,5 @@
 Conversion at 5 pF: period and supply power
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

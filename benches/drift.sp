@@ -1,4 +1,5 @@
 Drift at 5 pF: periods at -40, 0, 27, 55 and 85 C
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

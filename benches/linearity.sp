@@ -1,4 +1,5 @@
 Linearity: periods at 2, 4, 6, 8 and 10 pF
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

@@ -1,4 +1,5 @@
 Loop step: the integrator loop's settling after the current into INN reverses
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

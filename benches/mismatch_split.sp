@@ -1,4 +1,5 @@
 Mismatch split: period at 5 pF with mismatch in one block, the others nominal
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .param split=1
 

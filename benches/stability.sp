@@ -1,4 +1,5 @@
 Stability: integrator loop gain with AOUT held at 0.3, 0.6 and 0.9 V
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include loop_fixture.sp
 

@@ -1,4 +1,5 @@
 Start-up at 5 pF from the supply ramp
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

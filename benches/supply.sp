@@ -1,4 +1,5 @@
 Supply sensitivity at 5 pF: period at 1.62 V and at 1.98 V
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

@@ -1,4 +1,5 @@
 Threshold at each upper crossing, 5 pF
+.include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
 XDUT vdd vss vref iref csn csp refsel osc capfreq

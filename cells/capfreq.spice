@@ -1,10 +1,4 @@
-* Capacitance-to-period converter, top level
-.include bias_mirror.spice
-.include integrator_amp.spice
-.include comparator.spice
-.include threshold_ladder.spice
-.include steering.spice
-.include cap_mux.spice
+* Capacitance-to-period converter, top level: the wiring of the leaf blocks in capfreq_blocks.spice
 
 .subckt capfreq VDD VSS VREF IREF CSN CSP REFSEL OSC
 XBIAS VDD VSS IREF IUP IDN IB_AMP IB_CMP bias_mirror
