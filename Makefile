@@ -12,7 +12,7 @@ CROSSING_CORNERS := ss_hv_cold ss_lv_hot ss_hv_hot ff_lv_hot ff_lv_cold ff_hv_co
   ss_passives_low ff_passives_high
 CROSSING_BENCHES := conversion linearity stability startup
 
-.PHONY: converter test pytest layout signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check \
+.PHONY: converter test pytest layout plots signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check \
   crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-split trapezoidal resolution loop-step clean
 
 # the converter at typical, printing the 5 pF period
@@ -32,6 +32,10 @@ build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet's plots, remade from bench runs and the drawn layouts (needs matplotlib)
+plots: layout
+	$(PYTHON) doc/plots/plots.py
 
 # every configuration, whole; prints what is still open
 signoff:

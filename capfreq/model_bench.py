@@ -35,16 +35,21 @@ def environment(name):
     return value
 
 
-def simulate(folder, deck, wanted):
-    """Run one deck from benches/model in the run folder and return the figures it echoed."""
-    text = (DECKS / deck).read_text()
-    (folder / deck).write_text(text)
+def simulate(folder, source, wanted, tolerated=None):
+    """Run a copy of one deck in the run folder and return the figures it echoed.
+
+    Any error line fails the run, except those that the pattern `tolerated` matches, which the
+    caller judges itself.
+    """
+    deck = Path(source).name
+    (folder / deck).write_text(Path(source).read_text())
     log = folder / f"{Path(deck).stem}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     lines = log.read_text().splitlines()
     errors = [line for line in lines if ERROR.search(line) and "no simulations run" not in line
-              and "incomplete or empty netlist" not in line]
+              and "incomplete or empty netlist" not in line
+              and not (tolerated and re.search(tolerated, line))]
     if result.returncode or errors:
         raise BenchError(f"{deck}: ngspice {'exit ' + str(result.returncode) if result.returncode else 'error'}: "
                          + "; ".join(errors[:3]))
@@ -84,16 +89,16 @@ def block_runs(folder):
     (folder / "top.spice").write_text(f".include {ROOT / 'cells' / 'capfreq.spice'}\n"
                                       f".include {ROOT / 'benches' / 'fixture.sp'}\n")
 
-    currents = simulate(folder, "currents.sp", ["current_up_a", "current_down_a"])
-    thresholds = simulate(folder, "threshold.sp", ["tap_high_v", "trip_high_v", "tap_low_v", "trip_low_v"])
+    currents = simulate(folder, DECKS / "currents.sp", ["current_up_a", "current_down_a"])
+    thresholds = simulate(folder, DECKS / "threshold.sp", ["tap_high_v", "trip_high_v", "tap_low_v", "trip_low_v"])
     current = 2 / (1 / currents["current_up_a"] + 1 / currents["current_down_a"])
 
     write_sources(folder, {"trip_high": thresholds["trip_high_v"], "trip_low": thresholds["trip_low_v"],
                            "current": current})
     names = [f"delay_{side}_ns_{picofarads}" for picofarads in LINEARITY_PF for side in ("high", "low")]
-    ramps = simulate(folder, "ramps.sp", names)
+    ramps = simulate(folder, DECKS / "ramps.sp", names)
     write_sources(folder)
-    amplifier = simulate(folder, "amplifier.sp", ["gain", "unity_gain_rad", "parasitic"])
+    amplifier = simulate(folder, DECKS / "amplifier.sp", ["gain", "unity_gain_rad", "parasitic"])
 
     slopes = {picofarads: current / (picofarads * 1e-12) for picofarads in LINEARITY_PF}
     blocks = model.Blocks(
@@ -129,7 +134,7 @@ def decision_noise(folder, blocks, period):
 
 
 def transistor_period(folder):
-    simulate(folder, "converter.sp", [])
+    simulate(folder, DECKS / "converter.sp", [])
     try:
         time, osc = load(folder / "converter.txt")
         return settled_period(time, osc, float(environment("SIGNOFF_VDD")) / 2)

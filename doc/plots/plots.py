@@ -1,0 +1,151 @@
+"""Makes the datasheet's PNG plots in this folder (`make plots`): the benches are rerun with signoff sim
+under build/plots, and the drawn blocks' GDS under build/layout is rendered with KLayout.
+The PNG files beside this script are its output."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from capfreq.period import load, settled_period  # noqa: E402
+from capfreq.post import DRIFT_TEMPS, LINEARITY_PF  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+WORK = ROOT / "build" / "plots"
+CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+DRAWN = ["bias_mirror", "integrator_amp", "comparator"]
+RUNS = [("linearity", corner, []) for corner in CORNERS] + \
+       [("startup", corner, []) for corner in CORNERS] + \
+       [("drift", "tt", []), ("stability", "tt", ["--at", "cfb=2e-12,1e-11"])]
+
+
+def simulate(run):
+    bench, corner, extra = run
+    out = WORK / f"{bench}_{corner}"
+    command = ["signoff", "sim", "signoff/capfreq.toml", bench, "--corner", corner, "--samples", "0",
+               "--out", str(out)] + extra
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return out / "spec" / bench
+
+
+def style(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(HERE / name, dpi=90)
+    plt.close(figure)
+
+
+def linearity(folders):
+    figure, (line, residual) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner, vdd in CORNERS.items():
+        periods = [settled_period(*load(folders[("linearity", corner)] / corner / f"linearity_{pf}p.txt"), vdd / 2)
+                   for pf in LINEARITY_PF]
+        periods = np.array(periods) * 1e6
+        slope, offset = np.polyfit(LINEARITY_PF, periods, 1)
+        line.plot(LINEARITY_PF, periods, "o", label=f"{corner}: {slope:.4f} us/pF + {offset * 1e3:.0f} ns")
+        span = periods[-1] - periods[0]
+        residual.plot(LINEARITY_PF, (periods - (slope * np.array(LINEARITY_PF) + offset)) / span * 100, "o-",
+                      label=corner)
+    fit = np.linspace(2, 10, 2)
+    line.plot(fit, 0.6 * fit, "k--", linewidth=0.8, label="ideal 0.6 us/pF")
+    style(line, "sensor capacitance (pF)", "period (us)")
+    line.legend(fontsize=7)
+    style(residual, "sensor capacitance (pF)", "deviation from the best-fit line (% FS)")
+    residual.legend(fontsize=7)
+    save(figure, "period_and_nonlinearity.png")
+
+
+def drift(folder):
+    periods = [settled_period(*load(folder / "tt" / f"drift_{temp}.txt"), 0.9) for temp in DRIFT_TEMPS]
+    periods = np.array(periods)
+    reference = periods[DRIFT_TEMPS.index(27)]
+    figure, axis = plt.subplots(figsize=(4.6, 3.4))
+    axis.plot(DRIFT_TEMPS, (periods / reference - 1) * 1e6, "o-")
+    style(axis, "temperature (C)", "period change from 27 C (ppm)")
+    axis.set_title("5 pF, tt, 1.8 V, extracted core", fontsize=9)
+    save(figure, "drift.png")
+
+
+def bode(folder):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(5.4, 4.6), sharex=True)
+    for case, name in (("tt_cfb_2e-12", "2 pF"), ("tt_cfb_1e-11", "10 pF")):
+        frequency, gain_db, phase_deg = load(folder / case / "stability_0.6.txt", columns=2)
+        gain.semilogx(frequency, gain_db, label=f"{name}, AOUT at 0.6 V")
+        phase.semilogx(frequency, phase_deg, label=name)
+    gain.axhline(0, color="k", linewidth=0.6)
+    phase.axhline(-180, color="k", linewidth=0.6)
+    style(gain, "", "loop gain (dB)")
+    style(phase, "frequency (Hz)", "loop phase (deg)")
+    gain.legend(fontsize=7)
+    gain.set_title("integrator loop, tt, double injection", fontsize=9)
+    save(figure, "loop_bode.png")
+
+
+def startup(folders):
+    figure, axis = plt.subplots(figsize=(6.4, 3.2))
+    for offset, (corner, vdd) in enumerate(CORNERS.items()):
+        time, osc = load(folders[("startup", corner)] / corner / "startup.txt")
+        axis.plot(time * 1e6, osc + 2.2 * offset, linewidth=0.7, label=corner)
+    style(axis, "time from the start of the supply ramp (us)", "OSC (V), offset by corner")
+    axis.legend(fontsize=7, loc="upper right")
+    save(figure, "startup.png")
+
+
+LAYOUT_SCRIPT = """
+import pya
+view = pya.LayoutView()
+view.load_layout(source, 0)
+view.load_layer_props(properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(target, 900, 600)
+"""
+
+
+def layouts():
+    for block in DRAWN:
+        gds = ROOT / "build" / "layout" / f"{block}.gds"
+        if not gds.exists():
+            raise SystemExit(f"{gds} is missing: run make layout first")
+        script = WORK / "layout.py"
+        script.write_text(LAYOUT_SCRIPT)
+        properties = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+        command = ["klayout", "-zz", "-nc", "-rx", "-rd", f"source={gds}", "-rd", f"properties={properties}", "-rd",
+                   f"target={HERE / f'layout_{block}.png'}", "-r", str(script)]
+        environment = dict(os.environ, KLAYOUT_HOME=str(WORK))
+        result = subprocess.run(command, capture_output=True, text=True, env=environment)
+        if result.returncode or not (HERE / f"layout_{block}.png").exists():
+            raise SystemExit(f"klayout failed on {block}: {result.stderr[-1000:]}")
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        folders = dict(zip([(bench, corner) for bench, corner, _ in RUNS], pool.map(simulate, RUNS)))
+    linearity(folders)
+    drift(folders[("drift", "tt")])
+    bode(folders[("stability", "tt")])
+    startup(folders)
+    layouts()
+
+
+if __name__ == "__main__":
+    main()
