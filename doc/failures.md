@@ -176,3 +176,35 @@ OSC showed 3 ns runt pulses at some upper crossings. The saved waveforms showed 
 from one time step to the next, the mark of trapezoidal integration ringing on the comparator's slow edge. The
 configuration now sets Gear integration for every bench, and the same run gives 2.48 and 6.11 us with clean
 edges.
+
+## Model
+
+**Amplifier's bandwidth read against INN alone.** The first amplifier run took the open-loop gain as
+v(AOUT)/v(INN), which read 19.7 MHz at 1 MHz. Its gain-frequency product was not flat (15 MHz at 100 kHz,
+28 MHz at 10 MHz), because the injection at INN reaches VMID through the pair's tail and the ladder's
+30 kOhm. The model then came out 0.24% long at tt and 0.35% at ss_cold. In the converter INN hardly moves,
+so VMID stays put; the gain is now taken against INN - VMID, which is flat at 28.3 MHz from 100 kHz to
+10 MHz. The step of INN between the two ramp directions in the 5 pF transient, 4.4 mV, agrees with it.
+
+**Delay to the output edge left out the switches' charge.** With each delay taken from the trip point to
+OSC at half the supply (or to the zero of the current into the force node), the model was 0.17% short at
+tt, 5 ns a period. The edge is not where the charge stops: the switches and the sink's dump move charge
+for a few nanoseconds after it. The ramp run now times each reversal as the ideal current step that moves
+the same charge into the force node over 300 ns, which adds 2.2 ns at the lower threshold. The model then
+agreed within 0.005% at tt, 0.035% at ss_cold and 0.009% at ff_hot.
+
+**Comparator noise referred through the whole chain.** The input-referred noise at OUT, with the comparator
+held at its trip point, showed spikes up to 0.2 V/sqrt(Hz): the chain's gain there is too large for a clean
+quotient in .noise. The noise is now referred through the preamplifier's differential output.
+
+## Production bench
+
+**A bridge's unknown state counted as an edge.** The first production run at tt counted 327 where the
+waveform gave 491, and the gate closed after 10 oscillator periods. The input bridge had two thresholds
+(0.89 and 0.91 V), and between them it passes an unknown, which Icarus takes as a rising edge both on the
+way in (0 to X) and on the way out (X to 1). Every bridge now has one threshold at half the supply.
+
+**Icarus runs ahead of ngspice.** When ngspice rejects a time step after the logic has advanced, Icarus
+cannot step back, and the shim reports a time reversal (3 ps at tt in the first run). Against a 100 ns
+clock with 1 ns edges that is harmless, so the bench accepts reversals of up to 50 ps, prints their
+number and the largest, and fails above that.
