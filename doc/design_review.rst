@@ -55,29 +55,35 @@ The plan
      - serious
      - Start-up runs 40 us and prints the settled period it compares with. Drift is five transients, one a
        temperature. Production runs 100 us and fails without done.
-     - startup bench (settled period 3.050 to 3.058 us, start-up 11.5 to 13.8 us) and drift bench; the
-       production bench comes with the test logic and is listed as pending
+     - startup bench (settled period 3.050 to 3.058 us, start-up 11.5 to 13.8 us) and drift bench. The
+       production bench's sign-off run on commit b9c10e5: done rises at 64.2, 73.6 and 54.7 us at tt,
+       ss_cold and ff_hot, inside the 100 us run
    * - 5
      - A start pulse of one clock is seen by an oscillator edge only a few percent of the time.
      - serious
      - start is a level held until done.
-     - logic bench, listed as pending until the test logic is built
+     - logic bench, case one_clock_start: a one-clock start gives no result and the next measurement
+       counts right. Sign-off run on commit b9c10e5: 0 failures in 61 checks
    * - 6
      - The jitter estimate left out the sources' current noise and counted decision noise once.
      - serious (stretch row)
      - The model carries both terms, weighted 1, 2, 1 over three decisions. The stretch row is expected to
        print as unmet (about 300 ppm against 50).
-     - model bench, listed as pending until the model is built
+     - pytest of the model (white decision errors give sqrt 6 within 1%, a white source over a half
+       period gives S w / 2). Model bench in the sign-off run on commit b9c10e5: 604 to 845 ppm over the
+       corners, printed as an estimate and as the unmet stretch row; the sources alone give 195 to 203 ppm
    * - 7
      - The MIM moves about 11.5% over the capacitor corners, so a window of 10% would fail good dies.
      - minor
      - The window bounds are pins. The datasheet gives them from the corner spread (about 420 to 570 counts).
-     - production bench, pending
+     - production bench in the sign-off run on commit b9c10e5: 435, 491 and 550 counts at ff_hot, tt and
+       ss_cold, all passing the window of 420 to 570
    * - 8
      - The model's finite-gain term left out C/A0.
      - minor
      - Full charge term in the model.
-     - model_agreement row, pending
+     - model_agreement row in the sign-off run on commit b9c10e5: 0.005, 0.035 and 0.009% at tt, ss_cold
+       and ff_hot, with the finite-gain term at 1.2 ns of the period at tt
    * - 9
      - An IREF source impedance returned to VDD adds period change with supply.
      - minor
@@ -94,15 +100,17 @@ The plan
      - serious
      - Each start must begin a fresh 16-period measurement: start low clears the oscillator-side state and the
        gate synchroniser, done falls with start, and done must be low before the next start.
-     - logic bench cases for a one-clock start low after done, on a good and a bad die; pending until the test
-       logic is built
+     - logic bench cases restart_good_die and restart_slow_die (a 23 us die that times out with its gate
+       open): after a one-clock low the good die counts 480 again and the slow die times out afresh. Sign-off
+       run on commit b9c10e5: 0 failures
    * - 12
      - No row shows that REFSEL selects a correct 5 pF reference. The production bench compares the count with
        the same waveform's periods, so a 4 pF reference or a mux that ignores REFSEL still passes.
      - serious
      - The production bench fits a 10 pF sensor and drives the datasheet window pins. It fails unless pass is
        high at every corner and the typical count is within 3% of 480.
-     - production bench, pending until the test logic is built
+     - production bench in the sign-off run on commit b9c10e5: 491 counts at tt (2.3% from 480), pass high
+       at every corner, count within 0.43 of the waveform's own 16 periods
 
 The first build
 ---------------
@@ -198,8 +206,12 @@ The plan for the drawn core and the model
      - The model and production benches load the top level beside the extracted blocks, which would define
        the drawn blocks twice.
      - serious
-     - Not built yet: the top level's leaf includes move to a file of their own with the model bench.
-     - model bench, pending
+     - cells/capfreq.spice holds only the top level's wiring and wire loads. The six leaf includes sit in
+       cells/capfreq_blocks.spice, which only the plain decks load. The model and production benches load
+       the netlist that signoff gives them and the top level, and the model bench prints its own 5 pF
+       period.
+     - Model bench in the sign-off run on commit b9c10e5: its transistor period at tt is 3.07061 us, as the
+       conversion bench's 3.0706 us; 3.06369 us at ss_cold and 3.0721 us at ff_hot
    * - 20
      - A circuit fault patched into a drawn block's cell is never simulated, since every row runs its
        extraction.

@@ -16,30 +16,39 @@ SPICE on the kit's own devices, and each width was found by sweeping it in ngspi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capfreq.toml` on the circuits of commit 05e9f66. The
-integrator amplifier, the comparator and the bias mirror are drawn, and every row simulates their
-capacitance extraction ("extracted" below). The ladder, steering and mux stay schematic with estimated
-wire loads, as do the top level's wires. The model is not built, so no figure comes from it.
+Every figure below comes from `signoff run signoff/capfreq.toml` on commit b9c10e5, whose circuits are those
+of commit 05e9f66. The integrator amplifier, the comparator and the bias mirror are drawn, and every row
+simulates their capacitance extraction ("extracted" below). The ladder, steering and mux stay schematic
+with estimated wire loads, as do the top level's wires. The datasheet (doc/datasheet.md) has the pins,
+min, typical and max over the corners, the model's parameters, the production window and the plots.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Period at 5 pF | 2.91 to 3.09 us | 3.0706 us, extracted, 19 ns inside the limit | tt |
 | Supply power at 5 pF | at most 300 uW | 237 uW, extracted | tt |
 | Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.24%, extracted (goal 0.4%) | tt |
-| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.010% FS at tt, 0.013 at ss_cold, 0.017 at ff_hot, extracted | every corner |
+| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.0099% FS at tt, 0.013 at ss_cold, 0.017 at ff_hot, extracted | every corner |
 | Period change from 1.62 to 1.98 V | at most 0.3% | 0.15%, extracted | tt |
 | Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 38.3 ppm/C on the extracted core, 21.7 ppm/C inside the limit | tt |
 | Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 60.5 deg (least, ff_hot, 10 pF), extracted; gain margin 18.3 dB | every corner |
 | Start-up to the first period within 1% | at most 20 us | 17.3 us (least margin, ss_cold), extracted | every corner |
-| Model agreement, production count, test logic, reset, flow | | not built yet | |
+| Model period at 5 pF against the transistors | at most 0.5% | 0.005% at tt, 0.035% at ss_cold, 0.009% at ff_hot (goal 0.1%) | every corner |
+| Production count against 16 periods of the same waveform | at most 1 count | 0.13, 0.43 and 0.04 counts; 491, 550 and 435 counts, pass high | every corner |
+| Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 61 checks, 0 unknown outputs | Icarus |
+| Test logic flow, sky130hd, 5% derate | no violation, no negative slack | 0 violations; setup 76.7 and hold 0.38 ns slow, setup 79.2 and hold 0.20 ns fast | slow and fast Liberty |
+| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 604 to 845 ppm, model: not met | every corner |
+| Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.010 to 0.013% FS, model | every corner |
 
-The signoff verdict is SIGNOFF OPEN: every row that has a bench is met, and the rows of the parts not built
-yet stand in signoff/pending, which CI prints. The sensitivity of the nonlinearity to the sensor's pins is
-0.065 to 0.072% FS with 2 pF from each pin to VSS and 0.010 to 0.031% FS with 1 kOhm in series with the
-sensor, from the same run.
+Every locked row is met, so signoff/pending is empty and each configuration in signoff/ ends SIGNOFF PASS
+in CI. The jitter stretch row is not met. The estimate is dominated by the
+integrator's output noise that the comparator sees up to its own bandwidth, and the current sources' noise
+alone (195 to 203 ppm) is four times the row, so it stays printed as unmet. The sensitivity of the
+nonlinearity to the sensor's pins is 0.065 to 0.072% FS with 2 pF from each pin to VSS and 0.010 to 0.031%
+FS with 1 kOhm in series with the sensor, from the same run.
 
 The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS on
-the same commit), with DRC in KLayout's deck and Magic's rules, LVS by netgen and a row of their own:
+commit d015e48, whose layout scripts are unchanged), with DRC in KLayout's deck and Magic's rules, LVS by
+netgen and a row of their own:
 
 | Block | Area | Own row, drawn and extracted |
 |---|---|---|
@@ -47,12 +56,31 @@ the same commit), with DRC in KLayout's deck and Magic's rules, LVS by netgen an
 | integrator_amp | 2,499 um2 | open-loop gain in the integrator's loop at least 61.7 dB (limit 60 dB) |
 | comparator | 7,940 um2 | 8.4 to 8.7 ns a threshold on the 0.4 V/us ramp (limit 9 ns) |
 
+The test logic takes 3,706 um2 of sky130_fd_sc_hd cells in a 10,039 um2 die (flow bench, same run).
+
+## View status
+
+| Block | Schematic | Simulated | Drawn | DRC | LVS | Extracted | Extracted simulated | Model | RTL | Flow |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias_mirror | yes | yes | yes | clean | match | yes | yes | currents | | |
+| integrator_amp | yes | yes | yes | clean | match | yes | yes | A0, wu, Cp | | |
+| comparator | yes | yes | yes | clean | match | yes | yes | offsets, delays | | |
+| threshold_ladder | yes | yes | no | | | | | taps | | |
+| steering | yes | yes | no | | | | | currents, delays | | |
+| cap_mux | yes | yes | no | | | | | Cp | | |
+| capfreq (top level) | yes | yes | no | | | | | whole period | | |
+| capfreq_test (test logic) | | Icarus, d_cosim | | | | | | | yes | sky130hd, routed |
+
+"Simulated" means every bench at the three corners; "Model" names what the block's runs give the model.
+
 ## Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT` (sky130A), Python
-3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command installed on the machine. signoff judges every row of the
-specification over corners and mismatch and ends with a verdict line. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs ngspice 45 (with its XSPICE code models and the Icarus shim for d_cosim), Magic, netgen
+and KLayout, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`
+(sky130A), Python 3 with NumPy and pytest (matplotlib for `make plots` only), GNU make, and `signoff`, the
+sign-off command installed on the machine. signoff judges every row of the specification over corners and
+mismatch and ends with a verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that all that failed is on the pending list.
 
 ## Commands
 
@@ -69,6 +97,7 @@ On a fresh machine, from the project's root:
 | `make mismatch-split` | the 30-seed period sigma with mismatch in one block at a time |
 | `make trapezoidal`, `make resolution` | trapezoidal integration beside Gear, and the period figures against a half-step rerun |
 | `make loop-step` | the integrator loop's settling after each reversal of the current into the sensor |
+| `make plots` | reruns the benches behind the datasheet's plots and renders the drawn layouts into doc/plots/ |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. The targets after `make test`
 run outside CI, and their results are recorded in doc/.
@@ -85,7 +114,8 @@ the oscillator never chatters. The period is
 
 with dV = 0.6 V, t_up and t_dn the comparator's delays at each threshold and beta wu the integrator loop's
 crossover. The delay terms do not depend on C, so they fall into the offset of the best-fit line. At tt, with
-the drawn comparator, they add about 60 ns to the 3.0 us period.
+the drawn comparator, they add about 65 ns to the 3.0 us period: 40 ns of delay and 25 ns of loop lag, by
+the model bench.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -97,7 +127,9 @@ the drawn comparator, they add about 60 ns to the 3.0 us period.
 | cap_mux | VDD VSS IFORCE INN CSN AOUT REFSEL | Force and sense switches at the virtual ground for the sensor and for the on-chip 5 pF MIM (four 1.25 pF units) |
 
 The top level (cells/capfreq.spice) only wires these blocks and carries estimated wire loads between them.
-Its ports are VDD, VSS, VREF, IREF, CSN (sensor plate at the virtual ground), CSP (sensor plate on AOUT), REFSEL
+The plain decks load the six blocks from cells/capfreq_blocks.spice ahead of it, while the model and
+production benches load the netlist that signoff gives them (with the drawn blocks extracted) and the
+top level alone, so that no block is defined twice. Its ports are VDD, VSS, VREF, IREF, CSN (sensor plate at the virtual ground), CSP (sensor plate on AOUT), REFSEL
 (high selects the on-chip reference) and OSC (OUT).
 
 ## Sizing
@@ -130,7 +162,8 @@ The benches in benches/ are plain ngspice decks, and benches/fixture.sp holds th
 VREF at 1.2 V through 200 Ohm, IREF at 2 uA with 100 MOhm and 1 pF to VSS, the sensor as an ideal capacitor with
 0.5 pF on each pin, and OSC loaded by an inverter of kit devices. Periods, power, linearity, drift, start-up
 and phase margin are measured from the waveforms the decks write, by capfreq/period.py and capfreq/post.py,
-which have their own pytest cases.
+which have their own pytest cases. The last five benches are commands, each a Python module or script
+that runs its own decks or tools in the run folder.
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -140,14 +173,44 @@ which have their own pytest cases.
 | drift | drift | 5 pF at -40, 0, 27, 55 and 85 C, box method |
 | stability | phase_margin | loop gain by double injection between INN and the amplifier's gate, AOUT held at 0.3, 0.6 and 0.9 V, and the reference selected; crossover, phase and gain margin |
 | startup | startup | 40 us from a 5 us supply ramp, printing the settled period it compares with |
+| model | model_agreement, jitter, model_nonlinearity | capfreq/model_bench.py: the block runs of benches/model/ at the corner, then the converter at 5 pF, then the model |
+| production | production_count | capfreq/production_bench.py: 100 us from the supply ramp with the reference selected, a 10 pF sensor fitted and the test logic in d_cosim |
+| logic, reset | logic_bench, logic_reset | capfreq/logic_bench.py: the self-checking bench and the reset test in Icarus |
+| flow | route_violations and the four slacks | flow/run.py: the stock ORFS flow on sky130hd, then the routing violations and the slacks by corner |
 
 The linearity bench also runs the sensor with 2 pF on each pin and with 1 kOhm in series, and the
 transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity. The
 mismatch-split and loop-step decks and the block-run decks run only from the make targets.
 
+## Model
+
+capfreq/model.py computes the period from the block parameters with the equation in the datasheet, and
+the model bench takes every parameter from a block run at the corner under test. benches/model/currents.sp
+measures the two source currents through the mirror and the steering into 0.6 V, threshold.sp the ladder's
+taps and the comparator's trip points, ramps.sp the delay from each trip point to the current's reversal
+on the ramps of 2 to 10 pF (timed by the charge moved, so that the switches' charge counts), and
+amplifier.sp the amplifier's differential gain, unity-gain frequency and the capacitance of the virtual
+ground. converter.sp then runs the whole converter at 5 pF, and the bench prints the model's error
+against it. The jitter is an estimate from .noise in the same runs (see the datasheet), and pytest checks
+the model on cases with known answers, among them the sqrt 6 of three weighted decisions.
+
+## Test logic
+
+rtl/capfreq_test.sv is a reciprocal counter. start is a level held until done; the oscillator side samples
+it through two flops, discards two periods and opens a gate for 16, and the clock side counts 10 MHz clocks
+while the synchronised gate is high. count and pass hold until start falls. A low start clears the
+oscillator side at once and the clock side at the next edge, so a one-clock low after done starts a fresh
+measurement. An 11-bit saturating counter and a time-out of 4095 clocks end an overflow or a flat
+oscillator with pass low. tb/capfreq_test_tb.sv checks 61 conditions around the model's nominal period of
+3.0 us (480 counts), among them the window's bounds, a one-clock start, a start mid-period, restarts on a
+good and a 23 us die and reset mid-measurement. flow/ holds the ORFS configuration (slow and fast Liberty,
+5% derate, hold margin and timing repair after the clock tree) and flow/run.py, which runs it under the
+run folder and reads its reports.
+
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet: the model, the test logic with
-its benches and flow, the production bench, the two remaining planted faults and the datasheet. The design
-review table, with the run or test that covers each case, the failure notes, the block-run record and the
-crossing record are in doc/.
+signoff/pending is empty: every locked row is met and every part of the specification is built. The
+jitter stretch row is printed as unmet (604 to 845 ppm against 50, an estimate). Not built: the
+differential sensor input with a second reference branch, which the specification names as later work.
+The design review table, with the run or test that covers each case, the failure notes, the block-run
+record, the crossing record and the datasheet are in doc/.
