@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .post import nonlinearity_pct as line_deviation_pct
+
 
 class ModelError(ValueError):
     """A parameter that no physical block can have."""
@@ -139,9 +141,7 @@ def period(blocks, capacitance):
 
 def nonlinearity_pct(blocks, capacitances):
     """Largest deviation of the model's periods from their least-squares line, in % of the span."""
-    from .post import nonlinearity_pct as fit
-
-    return fit(capacitances, [period(blocks, c) for c in capacitances])
+    return line_deviation_pct(capacitances, [period(blocks, c) for c in capacitances])
 
 
 # Jitter. A decision error d_k at crossing k lengthens the half period that ends there and the next

@@ -8,13 +8,13 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import model
 from .period import WaveformError, load, settled_period
+from .post import figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -83,14 +83,20 @@ def write_sources(folder, parameters=None):
     (folder / "sources.spice").write_text("\n".join(lines) + "\n")
 
 
-def block_runs(folder):
-    """Every parameter of the model at this corner, from its own block run."""
-    write_sources(folder)
+def write_top(folder):
+    """The top level's wiring and the bench sources, for the decks that run the whole converter."""
     (folder / "top.spice").write_text(f".include {ROOT / 'cells' / 'capfreq.spice'}\n"
                                       f".include {ROOT / 'benches' / 'fixture.sp'}\n")
 
+
+def block_runs(folder):
+    """Every parameter of the model at this corner, from its own block run."""
+    write_sources(folder)
+    write_top(folder)
+
     currents = simulate(folder, DECKS / "currents.sp", ["current_up_a", "current_down_a"])
-    thresholds = simulate(folder, DECKS / "threshold.sp", ["tap_high_v", "trip_high_v", "tap_low_v", "trip_low_v"])
+    thresholds = simulate(folder, DECKS / "threshold.sp",
+                          ["tap_high_v", "trip_high_v", "tap_low_v", "trip_low_v"])
     current = 2 / (1 / currents["current_up_a"] + 1 / currents["current_down_a"])
 
     write_sources(folder, {"trip_high": thresholds["trip_high_v"], "trip_low": thresholds["trip_low_v"],
@@ -140,10 +146,6 @@ def transistor_period(folder):
         return settled_period(time, osc, float(environment("SIGNOFF_VDD")) / 2)
     except WaveformError as error:
         raise BenchError(f"converter.sp: {error}") from error
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def main():

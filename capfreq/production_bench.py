@@ -1,14 +1,12 @@
 """Production bench: the converter on its on-chip reference with the test logic in d_cosim."""
 
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .model_bench import BenchError, environment, simulate, write_sources
+from .model_bench import BenchError, environment, simulate, write_sources, write_top
 from .period import WaveformError, crossings, load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,8 +81,7 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     corner = environment("SIGNOFF_CORNER")
     write_sources(folder)
-    (folder / "top.spice").write_text(f".include {ROOT / 'cells' / 'capfreq.spice'}\n"
-                                      f".include {ROOT / 'benches' / 'fixture.sp'}\n")
+    write_top(folder)
     write_window(folder, vdd)
     build_logic(folder)
     simulate(folder, ROOT / "benches" / "production.sp", [], tolerated=REVERSAL)
