@@ -3,8 +3,10 @@
 labcapfreq is a capacitance-to-period converter for a humidity and pressure sensor chip on SKY130. It is a
 relaxation oscillator whose period tracks a 2 to 10 pF sensing capacitor. The sensor is the feedback capacitor
 of an integrator that is ramped by 2 uA between thresholds at 0.3 and 0.9 V, so the period is 0.6 us/pF
-(3.0 us at 5 pF). A production test mode swaps in an on-chip 5 pF MIM capacitor. Every block is hand-written
-SPICE on the kit's own devices, and each width was found by sweeping it in ngspice at preset node potentials.
+(3.0 us at 5 pF). A production test mode swaps in an on-chip 5 pF MIM capacitor, and a small SystemVerilog
+counter returns the number of 10 MHz clocks in 16 periods and a pass flag. Every block is hand-written SPICE
+on the kit's own devices, and each width was found by sweeping it in ngspice at preset node potentials. A
+Python model predicts the period from the blocks' own runs.
 
 ```
  IREF ─► bias_mirror ─► IUP, IDN ─► steering ─► IFORCE ─► cap_mux ─► INN ─► integrator_amp ─► AOUT ─┬─► comparator INP
