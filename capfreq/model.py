@@ -176,15 +176,15 @@ def window_variance(frequency, density, window):
     return float(np.trapezoid(s * gain, f))
 
 
-def band_variance(frequency, density, top):
-    """Variance of a voltage noise density (V^2/Hz) from the first frequency up to `top`."""
+def band_variance(frequency, density, low, high):
+    """Variance of a voltage noise density (V^2/Hz) between the frequencies `low` and `high`."""
     f = np.asarray(frequency, dtype=float)
     s = np.asarray(density, dtype=float)
     if f.size < 2 or f.size != s.size or np.any(np.diff(f) <= 0) or np.any(s < 0):
         raise ModelError("a noise density needs rising frequencies and non-negative values")
-    inside = f <= top
+    inside = (f >= low) & (f <= high)
     if inside.sum() < 2:
-        raise ModelError(f"fewer than two noise points below {top:.3g} Hz")
+        raise ModelError(f"fewer than two noise points between {low:.3g} and {high:.3g} Hz")
     return float(np.trapezoid(s[inside], f[inside]))
 
 

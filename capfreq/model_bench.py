@@ -126,16 +126,13 @@ def decision_noise(folder, blocks, period):
     """
     t_up, t_dn = blocks.delays(SENSOR)
     low, high = 1 / period, 1 / (t_up + t_dn)
-    aout = model.band_variance(*spectrum(folder, "aout_noise.txt"), high) - \
-        model.band_variance(*spectrum(folder, "aout_noise.txt"), low)
-    sides = []
-    for side in ("high", "low"):
-        frequency, density = spectrum(folder, f"decision_{side}.txt")
-        sides.append(model.band_variance(frequency, density, high) - model.band_variance(frequency, density, low))
-    comparator = sum(sides) / 2
-    taps = [model.band_variance(*spectrum(folder, f"tap_{side}.txt"), high)
-            - model.band_variance(*spectrum(folder, f"tap_{side}.txt"), low) for side in ("high", "low")]
-    tap = sum(taps) / 2
+
+    def band(name):
+        return model.band_variance(*spectrum(folder, name), low, high)
+
+    aout = band("aout_noise.txt")
+    comparator = (band("decision_high.txt") + band("decision_low.txt")) / 2
+    tap = (band("tap_high.txt") + band("tap_low.txt")) / 2
     return math.sqrt(comparator + aout), math.sqrt(comparator), math.sqrt(aout), math.sqrt(tap)
 
 

@@ -128,6 +128,16 @@ def test_crossed_thresholds_fail():
         ideal(tap_high=0.3, tap_low=0.9)
 
 
+def test_band_of_a_flat_density():
+    frequency = np.logspace(1, 9, 801)
+    assert model.band_variance(frequency, np.full_like(frequency, 1e-16), 1e5, 1e7) == pytest.approx(
+        1e-16 * (1e7 - 1e5), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.band_variance(frequency, np.full_like(frequency, 1e-16), 2e5, 2.01e5)
+    with pytest.raises(model.ModelError):
+        model.band_variance(frequency[::-1], np.full_like(frequency, 1e-16), 1e5, 1e7)
+
+
 def test_short_or_broken_decision_sequences_fail():
     with pytest.raises(model.ModelError):
         model.period_errors([1e-9, 2e-9])
