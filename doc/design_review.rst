@@ -70,7 +70,7 @@ The plan
      - The model carries both terms, weighted 1, 2, 1 over three decisions. The stretch row is expected to
        print as unmet (about 300 ppm against 50).
      - pytest of the model (white decision errors give sqrt 6 within 1%, a white source over a half
-       period gives S w / 2). Model bench in the sign-off run on commit b9c10e5: 604 to 845 ppm over the
+       period gives S w / 2). Model bench (``signoff sim``) at each corner on commit 4f623ff: 603 to 844 ppm over the
        corners, printed as an estimate and as the unmet stretch row; the sources alone give 195 to 203 ppm
    * - 7
      - The MIM moves about 11.5% over the capacitor corners, so a window of 10% would fail good dies.

@@ -38,7 +38,7 @@ min, typical and max over the corners, the model's parameters, the production wi
 | Production count against 16 periods of the same waveform | at most 1 count | 0.13, 0.43 and 0.04 counts; 491, 550 and 435 counts, pass high | every corner |
 | Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 61 checks, 0 unknown outputs | Icarus |
 | Test logic flow, sky130hd, 5% derate | no violation, no negative slack | 0 violations; setup 76.7 and hold 0.38 ns slow, setup 79.2 and hold 0.20 ns fast | slow and fast Liberty |
-| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 604 to 845 ppm, model: not met | every corner |
+| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 603 to 844 ppm, model: not met (model bench on commit 4f623ff) | every corner |
 | Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.010 to 0.013% FS, model | every corner |
 
 Every locked row is met, so signoff/pending is empty and each configuration in signoff/ ends SIGNOFF PASS
@@ -212,7 +212,7 @@ run folder and reads its reports.
 ## Open items
 
 signoff/pending is empty: every locked row is met and every part of the specification is built. The
-jitter stretch row is printed as unmet (604 to 845 ppm against 50, an estimate). Not built: the
+jitter stretch row is printed as unmet (603 to 844 ppm against 50, an estimate). Not built: the
 differential sensor input with a second reference branch, which the specification names as later work.
 The design review table, with the run or test that covers each case, the failure notes, the block-run
 record, the crossing record and the datasheet are in doc/.

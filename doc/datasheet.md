@@ -23,7 +23,9 @@ trimmed, so every error below is before trim.
 ## Where the figures come from
 
 Every figure is from `signoff run signoff/capfreq.toml` on commit b9c10e5, whose circuits are those of
-commit 05e9f66, unless a line says otherwise. "Extracted" means the converter at transistor level with
+commit 05e9f66, unless a line says otherwise. The jitter figures are from the model bench alone
+(`signoff sim signoff/capfreq.toml model` at each corner) on commit 4f623ff, which changed only how the
+model integrates noise between its two frequency bounds. "Extracted" means the converter at transistor level with
 integrator_amp, comparator and bias_mirror drawn and capacitance-extracted, and threshold_ladder, steering
 and cap_mux schematic with estimated wire loads. "Model" means capfreq/model.py with its parameters from
 block runs at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
@@ -78,7 +80,7 @@ typical has one figure.
 | Loop crossover, AOUT at 0.6 V (MHz) | 19.9 | 19.9 to 24.1 | 25.6 | | extracted |
 | Model period against the transistors (%) | 0.005 (tt) | 0.005 | 0.035 (ss_cold) | 0.5 | model and extracted |
 | Nonlinearity predicted by the model (% FS) | 0.0103 (tt) | 0.0103 | 0.0128 (ss_cold) | 0.2, stretch | model |
-| Period jitter, an estimate from .noise (ppm rms) | 604 (ss_cold) | 729 | 845 (ff_hot) | 50, stretch, not met | model |
+| Period jitter, an estimate from .noise (ppm rms) | 603 (ss_cold) | 728 | 844 (ff_hot) | 50, stretch, not met | model, commit 4f623ff |
 | Production count, reference selected, 10 pF sensor fitted | 435 (ff_hot) | 491 | 550 (ss_cold) | pass high at every corner, tt within 3% of 480 | extracted with the logic in d_cosim |
 | Production count against 16 periods of the same waveform (counts) | 0.04 | 0.13 | 0.43 | 1 | extracted with the logic in d_cosim |
 | Time from the supply ramp to done (us) | 54.7 (ff_hot) | 64.2 | 73.6 (ss_cold) | within the 100 us run | extracted with the logic in d_cosim |
@@ -130,9 +132,9 @@ estimate. The voltage noise at the comparator's decision is integrated from .noi
 with its ladder tap, referred to its input through the preamplifier, and the integrator's output) from the
 oscillation frequency up to the inverse of the two delays. Each decision enters three periods with weights
 1, 2 and 1, which gives sqrt 6 times one decision's error. The charge and discharge currents' noise is
-integrated over each half period. At tt the decision noise is 351 uV rms, 330 uV of it at the integrator's
+integrated over each half period. At tt the decision noise is 350 uV rms, 329 uV of it at the integrator's
 output, which gives about 700 ppm; the sources alone give 200 ppm. The stretch row of 50 ppm is not met
-at any corner (604 to 845 ppm). The cause is the integrator's output noise, which the comparator sees up to
+at any corner (603 to 844 ppm). The cause is the integrator's output noise, which the comparator sees up to
 its own bandwidth, and behind it the current sources' noise, which alone is four times the row. Meeting it
 would take both a decision about fifteen times quieter and quieter sources.
 
