@@ -71,7 +71,9 @@ The plan
        print as unmet (about 300 ppm against 50).
      - pytest of the model (white decision errors give sqrt 6 within 1%, a white source over a half
        period gives S w / 2). Model bench (``signoff sim``) at each corner on commit 4f623ff: 603 to 844 ppm over the
-       corners, printed as an estimate and as the unmet stretch row; the sources alone give 195 to 203 ppm
+       corners, printed as an estimate and as the unmet stretch row; the sources alone give 195 to 203 ppm.
+       The estimate is over twice the plan's 300 ppm because the integrator's output noise is 329 of the
+       350 uV rms at the decision at tt
    * - 7
      - The MIM moves about 11.5% over the capacitor corners, so a window of 10% would fail good dies.
      - minor
