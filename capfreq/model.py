@@ -19,21 +19,22 @@ class ModelError(ValueError):
     """A parameter that no physical block can have."""
 
 
-def _positive(name, value, infinite=False):
+def _number(name, value):
     try:
-        number = float(value)
+        return float(value)
     except (TypeError, ValueError):
         raise ModelError(f"{name} is not a number: {value!r}") from None
+
+
+def _positive(name, value, infinite=False):
+    number = _number(name, value)
     if math.isnan(number) or number <= 0 or (math.isinf(number) and not infinite):
         raise ModelError(f"{name} must be a positive {'' if infinite else 'finite '}number, not {value!r}")
     return number
 
 
 def _finite(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} is not a number: {value!r}") from None
+    number = _number(name, value)
     if not math.isfinite(number):
         raise ModelError(f"{name} must be finite, not {value!r}")
     return number
@@ -70,9 +71,9 @@ class Blocks:
         self.current_down = _positive("current_down", self.current_down)
         self.gain = _positive("gain", self.gain, infinite=True)
         self.unity_gain_rad = _positive("unity_gain_rad", self.unity_gain_rad, infinite=True)
-        if float(self.parasitic) < 0 or not math.isfinite(float(self.parasitic)):
+        self.parasitic = _finite("parasitic", self.parasitic)
+        if self.parasitic < 0:
             raise ModelError(f"parasitic must be zero or positive, not {self.parasitic!r}")
-        self.parasitic = float(self.parasitic)
         if self.swing <= 0:
             raise ModelError(f"the upper trip point {self.tap_high + self.offset_high:.4g} V is not above "
                              f"the lower one {self.tap_low + self.offset_low:.4g} V")
