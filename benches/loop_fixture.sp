@@ -1,7 +1,7 @@
 * Integrator loop around the converter's blocks, open between INN (the mux side) and AMPINN (the
 * amplifier's gate) for the deck to close or break. VSTEP in series with the amplifier's INP carries
 * the closed-loop step.
-.param cfb=5p level=0.6 refsel=0 stepv=0
+.param cfb=5p level=0.6 refsel=0 stepv=0 cpinp=0.5p
 
 * bench sources as in the converter's fixture
 VDD vdd 0 {vdd}
@@ -39,4 +39,4 @@ Cw_vmid vmid vss 10f
 * sensor as the feedback capacitor, 0.5 pF from each pin
 CSENSE csn aout {cfb}
 CPINN csn vss 0.5p
-CPINP aout vss 0.5p
+CPINP aout vss {cpinp}

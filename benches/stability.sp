@@ -59,5 +59,30 @@ let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata stability_reference.txt loop_db loop_deg
+
+* more capacitance from CSP (AOUT) to VSS than the fixture's 0.5 pF, at each level
+alterparam refsel=0
+foreach picofarads 1 1.5 2 3 4 6 10
+  foreach level 0.3 0.6 0.9
+    alterparam cpinp={$picofarads}p
+    alterparam level=$level
+    alterparam vac=1
+    alterparam iac=0
+    reset
+    ac dec 40 1k 10G
+    let tv = -v(inn)/v(ampinn)
+    set voltage_run = $curplot
+    alterparam vac=0
+    alterparam iac=1
+    reset
+    ac dec 40 1k 10G
+    let returned = -i(vinject)
+    let ti = -returned/(1 + returned)
+    let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    wrdata stability_csp_{$picofarads}p_{$level}.txt loop_db loop_deg
+  end
+end
 .endc
 .end

@@ -13,6 +13,16 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 SETTLED_WITHIN = 0.01
 STABILITY_CASES = ["0.3", "0.6", "0.9", "reference"]
 
+# the bias nodes and block supplies that the conversion and linearity decks write, in their order
+BIAS_NODES = ["iref", "ncas", "pcas", "vnull", "vmid"]
+BLOCK_SUPPLIES = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering", "cap_mux"]
+BIAS_CASES = ["2p", "10p"]
+
+# extra capacitance from CSP to VSS in the stability bench (pF), beside the fixture's 0.5 pF
+CSP_PF = [0.5, 1, 1.5, 2, 3, 4, 6, 10]
+CSP_LEVELS = ["0.3", "0.6", "0.9"]
+CSP_MARGINS = [55, 60]
+
 
 def nonlinearity_pct(capacitance, period):
     """Largest deviation from the least-squares line, in % of the span T(max C) - T(min C)."""
@@ -96,12 +106,29 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def first_period_bias(name):
+    """Bias nodes at the end of the first full period, and each block's mean supply current over it."""
+    vdd = corner_vdd()
+    time, osc, *signals = load(os.path.join(run_dir(), f"bias_{name}.txt"), columns=1 + len(BIAS_NODES) + len(BLOCK_SUPPLIES))
+    edges = crossings(time, osc, vdd / 2, rising=True)
+    if len(edges) < 2:
+        raise WaveformError(f"bias_{name}.txt: no full period")
+    start, stop = edges[0], edges[1]
+    for node, value in zip(BIAS_NODES, signals):
+        figure(f"bias_{node}_{name}_v", float(np.interp(stop, time, value)))
+    inside = (time >= start) & (time <= stop)
+    for block, current in zip(BLOCK_SUPPLIES, signals[len(BIAS_NODES):]):
+        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        figure(f"supply_{block}_{name}_ua", mean * 1e6)
+
+
 def conversion():
     vdd = corner_vdd()
     time, osc, supply = load(os.path.join(run_dir(), "conversion.txt"), columns=2)
     period = settled_period(time, osc, vdd / 2)
     figure("period_us", period * 1e6)
     figure("supply_power_uw", -average_over_periods(time, osc, supply, vdd / 2) * vdd * 1e6)
+    first_period_bias("5p")
 
 
 def settled_periods(files, vdd):
@@ -123,6 +150,12 @@ def linearity():
         files = [(f"{case}{picofarads}p", f"linearity_{case}{picofarads}p.txt") for picofarads in LINEARITY_PF]
         found = settled_periods(files, corner_vdd())
         figure(f"{case}nonlinearity_pct", nonlinearity_pct(LINEARITY_PF, found))
+    base = settled_periods([("side_fixture", "linearity_side_fixture.txt")], corner_vdd())[0]
+    for side in ["csn", "csp"]:
+        period = settled_periods([(f"side_{side}", f"linearity_side_{side}.txt")], corner_vdd())[0]
+        figure(f"{side}_load_shift_pct", (period / base - 1) * 100)
+    for name in BIAS_CASES:
+        first_period_bias(name)
 
 
 def supply():
@@ -161,6 +194,28 @@ def stability():
         figure(f"loop_gain_{name}_db", gain_db[0])
     figure("phase_margin_deg", min(margins))
     figure("gain_margin_db", min(gains))
+    worst = [margins[STABILITY_CASES.index(level)] for level in CSP_LEVELS]
+    least = [min(worst)]
+    for picofarads in CSP_PF[1:]:
+        found = []
+        for level in CSP_LEVELS:
+            frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_csp_{picofarads:g}p_{level}.txt"), columns=2)
+            found.append(phase_margin(frequency, gain_db, phase_deg)[1])
+        least.append(min(found))
+        figure(f"csp_{picofarads:g}p_phase_margin_deg".replace(".", "p"), least[-1])
+    for margin in CSP_MARGINS:
+        figure(f"csp_largest_pf_for_{margin}_deg", largest_capacitance(CSP_PF, least, margin))
+
+
+def largest_capacitance(capacitance, margin, wanted):
+    """Capacitance at which the least phase margin first falls to `wanted`, interpolated."""
+    if margin[0] < wanted:
+        raise ValueError(f"phase margin {margin[0]:.1f} deg under {wanted} deg already at {capacitance[0]} pF")
+    for k in range(1, len(capacitance)):
+        if margin[k] < wanted:
+            fraction = (margin[k - 1] - wanted) / (margin[k - 1] - margin[k])
+            return capacitance[k - 1] + fraction * (capacitance[k] - capacitance[k - 1])
+    raise ValueError(f"phase margin still {margin[-1]:.1f} deg at {capacitance[-1]} pF, above {wanted} deg")
 
 
 STEPS = {"conversion": conversion, "linearity": linearity, "supply": supply, "drift": drift, "startup": startup,

@@ -16,6 +16,10 @@
 * which track them over the corners and keep small the gate capacitance that the bench current
 * charges on IREF at power-up.
 
+* The layout draws every device as two parallel halves in a common-centroid array. The halves of
+* XMN4 to XMN6 (6.2 and 6.885 um) fall below the 7 um bin edge of the kit's models, where they no
+* longer track XMN1, so IB_AMP and IB_CMP come out 0.6% low at tt and 1.9% low at ss_cold.
+
 * Reference branch
 * d 0.27 g 0.73 s 0.035 b 0, 2 uA
 XMN1A NSRC1 IREF NMID1 VSS sky130_fd_pr__nfet_01v8 L=15 W=18.2 ad=5.278 as=5.278 pd=36.98 ps=36.98

@@ -1,12 +1,20 @@
 * Capacitance-to-period converter, top level: the wiring of the leaf blocks in capfreq_blocks.spice
 
 .subckt capfreq VDD VSS VREF IREF CSN CSP REFSEL OSC
-XBIAS VDD VSS IREF IUP IDN IB_AMP IB_CMP bias_mirror
-XAMP VDD VSS VMID INN CSP IB_AMP integrator_amp
-XCMP VDD VSS CSP VTH IB_CMP OSC OUTB comparator
-XLADDER VREF VSS OSC OUTB VTH VMID threshold_ladder
-XSTEER VDD VSS IUP IDN IFORCE OSC OUTB steering
-XMUX VDD VSS IFORCE INN CSN CSP REFSEL cap_mux
+XBIAS VDD_BIAS VSS IREF IUP IDN IB_AMP IB_CMP bias_mirror
+XAMP VDD_AMP VSS VMID INN CSP IB_AMP integrator_amp
+XCMP VDD_CMP VSS CSP VTH IB_CMP OSC OUTB comparator
+XLADDER VREF_LADDER VSS OSC OUTB VTH VMID threshold_ladder
+XSTEER VDD_STEER VSS IUP IDN IFORCE OSC OUTB steering
+XMUX VDD_MUX VSS IFORCE INN CSN CSP REFSEL cap_mux
+
+* each block's supply through its own sense source, so that benches read its current
+VIDD_BIAS VDD VDD_BIAS 0
+VIDD_AMP VDD VDD_AMP 0
+VIDD_CMP VDD VDD_CMP 0
+VIREF_LADDER VREF VREF_LADDER 0
+VIDD_STEER VDD VDD_STEER 0
+VIDD_MUX VDD VDD_MUX 0
 
 * estimated wire loads between blocks
 Cw_aout CSP VSS 20f

@@ -17,10 +17,4 @@ XS4 DUMPDN CH IDN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.66 ad=0.48 as=0.48 pd=3
 * d 0.65 g 0.65 s 1.62 b 1.62, 2 uA
 XD2 DUMPDN DUMPDN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=2.52 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
-* estimated wire loads
-Cw_iup IUP VSS 5f
-Cw_idn IDN VSS 5f
-Cw_iforce IFORCE VSS 5f
-Cw_dumpup DUMPUP VSS 3f
-Cw_dumpdn DUMPDN VSS 3f
 .ends steering

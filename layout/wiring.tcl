@@ -11,6 +11,7 @@ namespace eval row {
     variable top 0.0
     variable order {}
     variable height 0.0
+    variable positions {}
 }
 
 # on the 5 nm grid, since an off-grid box is dropped
@@ -56,6 +57,12 @@ proc row::column_via {x y} {
     row::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     row::pad via1 $x $y 0.26
     row::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Gate or body centre of a placed device, written out by row::finish for the gradient run
+proc row::record {name model w l nf x y} {
+    variable positions
+    lappend positions [list $name $model $w $l $nf [format %.3f $x] [format %.3f $y]]
 }
 
 proc row::connect {net x y} {
@@ -110,6 +117,7 @@ proc row::mos {name model w l nf drain gate source bulk} {
     set diffusion [expr {$bottom + $lift}]
     set crest [expr {$diffusion + $w}]
     set middle [row::centre [expr {$diffusion + $w / 2.0}]]
+    row::record $name $model $w $l $nf $centre [expr {$diffusion + $w / 2.0}]
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend columns [expr {$centre + ($i - $nf / 2.0) * $finger}]
@@ -210,6 +218,7 @@ proc row::resistor {name l a b bulk} {
     set bounds [row::generate $name sky130_fd_pr__res_high_po_0p35 [list l $l viagt 100]]
     lassign $bounds left bottom right upper
     set centre [expr {($left + $right) / 2.0}]
+    row::record $name res_high_po_0p35 0.35 $l 1 $centre [expr {($bottom + $upper) / 2.0}]
     set lowy [expr {$bottom + 1.9}]
     set highy [expr {$upper - 1.9}]
     set xa [expr {$centre - 1.2}]
@@ -253,6 +262,7 @@ proc row::finish {ports} {
     variable terminals
     variable top
     variable order
+    row::write_positions
     set nets $order
     foreach terminal $terminals {
         set net [lindex $terminal 0]
@@ -287,5 +297,557 @@ proc row::finish {ports} {
             port make [expr {$port + 1}]
         }
         incr index
+    }
+}
+
+# build/layout/CELL.positions: one placed device a line (name, model, w, l, nf, x, y in um)
+proc row::write_positions {} {
+    variable positions
+    set cell [cellname list self]
+    file mkdir build/layout
+    set file [open build/layout/$cell.positions w]
+    foreach entry $positions {puts $file [join $entry " "]}
+    close $file
+}
+
+# Matched unit devices of one size in one generated cell, each unit in its own diffusion and all of
+# them inside one guard ring on bulk. Each unit is {name left gate right}, the nets of its left
+# column, its gate and its right column. A unit with every net on bulk is a dummy and is tied to the
+# ring in metal1. Column nets run on metal2 bars across the diffusion, and the gates of neighbouring
+# units on one net share a metal1 bar. With centre given, the array is centred on that x. Returns
+# the array's centre.
+proc row::array {name model w l bulk units {centre {}}} {
+    variable cursor
+    variable close
+    variable well
+    variable top
+    variable pitch
+
+    set nf [llength $units]
+    if {$l < 0.35} {error "$name: units under 0.35 um need their own gate wiring"}
+    if {[string match p* $model]} {
+        set cursor [expr {max($cursor, $well + 1.4 + 0.265)}]
+    }
+    set bounds [row::generate $name sky130_fd_pr__$model [list w $w l $l nf $nf topc 0 botc 1 viagb 100 doverlap 0]]
+    lassign $bounds left bottom right upper
+    if {$centre ne ""} {
+        set shift [row::centre [expr {$centre - ($left + $right) / 2.0}]]
+        if {$left + $shift < $cursor - 0.27} {error "$name does not fit left of x = $centre"}
+        select cell $name
+        if {$shift >= 0} {move e [row::grid $shift]} else {move w [row::grid [expr {-$shift}]]}
+        select clear
+        set left [expr {$left + $shift}]
+        set right [expr {$right + $shift}]
+    }
+    set middle [expr {($left + $right) / 2.0}]
+
+    # The unit pitch is the generator's for separate diffusions. It is checked against the bounds,
+    # since the kit may change that geometry.
+    set step [expr {$l + 0.86}]
+    if {abs($right - $left - $nf * $step - 1.1) > 0.006} {error "$name: unexpected unit pitch"}
+    if {[string match p* $model]} {set lift 1.1} else {set lift 1.05}
+    set diffusion [expr {$bottom + $lift}]
+    set reach [expr {$l / 2.0 + 0.145}]
+    set gatey [expr {$diffusion - 0.3}]
+    set ringy [expr {$bottom + 0.265}]
+
+    # units, columns and gate runs
+    set columns {}
+    set runs {}
+    set previous {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lassign [lindex $units $i] unit lnet gnet rnet
+        set x [expr {$middle + ($i - ($nf - 1) / 2.0) * $step}]
+        row::record $unit $model $w $l 1 $x [expr {$diffusion + $w / 2.0}]
+        if {$lnet eq $bulk && $gnet eq $bulk && $rnet eq $bulk} {
+            row::rect metal1 [expr {$x - $reach - 0.115}] [expr {$bottom + 0.15}] \
+                [expr {$x + $reach + 0.115}] [expr {$diffusion + 0.2}]
+            set previous {}
+            continue
+        }
+        lappend columns [list $lnet [expr {$x - $reach}]] [list $rnet [expr {$x + $reach}]]
+        set low [expr {$x - $l / 2.0 + 0.02}]
+        set high [expr {$x + $l / 2.0 - 0.02}]
+        if {$gnet eq $previous} {
+            lset runs end 2 $high
+        } else {
+            lappend runs [list $gnet $low $high]
+        }
+        set previous $gnet
+    }
+
+    # metal2 bars, one a column net, spread over the diffusion
+    set nets {}
+    foreach column $columns {
+        if {[lsearch -exact $nets [lindex $column 0]] < 0} {lappend nets [lindex $column 0]}
+    }
+    set count [llength $nets]
+    set spacing [expr {max(0.45, $w / $count)}]
+    if {($count - 1) * $spacing + 0.32 > $w} {error "$name: $count column nets do not fit on w = $w"}
+    set bars {}
+    for {set j 0} {$j < $count} {incr j} {
+        set net [lindex $nets $j]
+        set y [row::centre [expr {$diffusion + $w / 2.0 + ($j - ($count - 1) / 2.0) * $spacing}]]
+        set xs {}
+        foreach column $columns {
+            if {[lindex $column 0] eq $net} {lappend xs [lindex $column 1]}
+        }
+        lappend bars [list $net $y $xs]
+    }
+
+    # Gate runs get their lifts first, as they have the least room, then the bars and the ring, each
+    # as near its own centre as the 0.8 um strap pitch allows.
+    set requests {}
+    foreach run $runs {
+        lassign $run net low high
+        lappend requests [list $net gate $gatey [expr {($low + $high) / 2.0}] [expr {$low + 0.2}] [expr {$high - 0.2}]]
+    }
+    foreach bar $bars {
+        lassign $bar net y xs
+        set sum 0.0
+        foreach x $xs {set sum [expr {$sum + $x}]}
+        lappend requests [list $net bar $y [expr {$sum / [llength $xs]}] [expr {$left + 0.6}] [expr {$right - 0.6}]]
+    }
+    lappend requests [list $bulk ring $ringy [expr {$left + 0.6}] [expr {$left + 0.6}] [expr {$right - 0.6}]]
+    set taken {}
+    foreach request $requests {
+        lassign $request net kind y want low high
+        set found {}
+        for {set k 0} {$k < 2000 && $found eq ""} {incr k} {
+            foreach x [list [expr {$want + $k * 0.05}] [expr {$want - $k * 0.05}]] {
+                if {$x < $low || $x > $high} continue
+                set x [row::centre $x]
+                set free 1
+                foreach other $taken {
+                    if {abs($other - $x) < $pitch} {set free 0}
+                }
+                if {$free} {set found $x; break}
+            }
+        }
+        if {$found eq ""} {error "$name: no room for the strap of $net"}
+        lappend taken $found
+        set x $found
+        switch $kind {
+            gate {
+                row::lift $x $y metal1
+            }
+            bar {
+                set xs [lindex $bars [lsearch -exact -index 0 $bars $net] 2]
+                set first [expr {min($x - 0.2, [tcl::mathfunc::min {*}$xs] - 0.13)}]
+                set last [expr {max($x + 0.2, [tcl::mathfunc::max {*}$xs] + 0.13)}]
+                row::rect metal2 $first [expr {$y - 0.14}] $last [expr {$y + 0.14}]
+                foreach column $xs {row::column_via $column $y}
+                row::lift $x $y metal2
+            }
+            ring {
+                row::lift $x $y metal1
+            }
+        }
+        row::connect $net $x $y
+    }
+    foreach run $runs {
+        lassign $run net low high
+        row::rect metal1 $low [expr {$diffusion - 0.39}] $high [expr {$diffusion - 0.205}]
+    }
+
+    if {[string match p* $model]} {set well $right}
+    set top [expr {max($top, $upper)}]
+    set cursor [expr {$right + $close}]
+    return $middle
+}
+
+# Metal4 tracks in a channel between two rows. Terminals below split strap up to their net's track
+# and those above strap down. Nets share a track where their spans leave room. Where the straps of
+# two nets from opposite rows would meet, the net from above takes the higher track, and every track
+# that passes over a MIM's plate straps lies above the plate's own track.
+proc row::channel {split ports} {
+    variable terminals
+    variable pitch
+    row::write_positions
+
+    # rows and spans
+    set floor -1e9
+    set ceiling 1e9
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal net x y kind x1 x2
+        # metal3 straps keep 1.34 um from a MIM's plate
+        if {$kind eq "mim"} {set edge [expr {$y + 0.9}]} elseif {$y < $split} {set edge [expr {$y + 0.2}]} else {set edge [expr {$y - 0.2}]}
+        if {$y < $split} {set floor [expr {max($floor, $edge)}]} else {set ceiling [expr {min($ceiling, $edge)}]}
+        if {$kind ne "mim"} {set x1 [expr {$x - 0.2}]; set x2 [expr {$x + 0.2}]}
+        if {![dict exists $nets $net]} {dict set nets $net [list $x1 $x2]}
+        lassign [dict get $nets $net] low high
+        dict set nets $net [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+    }
+    dict for {net span} $nets {
+        lassign $span low high
+        dict set nets $net [list $low [expr {max($high, $low + 1.0)}]]
+    }
+
+    # which net must lie above which
+    set above {}
+    foreach net [dict keys $nets] {dict set above $net {}}
+    foreach upper $terminals {
+        lassign $upper a xa ya kind
+        if {$ya < $split || $kind eq "mim"} continue
+        foreach lower $terminals {
+            lassign $lower b xb yb kind
+            if {$yb >= $split || $kind eq "mim" || $a eq $b} continue
+            if {abs($xa - $xb) < 0.7} {dict lappend above $a $b}
+        }
+    }
+    foreach plate $terminals {
+        lassign $plate m x y kind x1 x2
+        if {$kind ne "mim"} continue
+        dict for {net span} $nets {
+            lassign $span low high
+            if {$net ne $m && $low < $x2 + 0.3 && $high > $x1 - 0.3} {dict lappend above $net $m}
+        }
+    }
+    foreach one $terminals {
+        lassign $one b xb yb kind
+        if {$kind eq "mim"} continue
+        foreach other $terminals {
+            lassign $other c xc yc kind
+            if {$kind eq "mim" || $b eq $c || ($yb < $split) != ($yc < $split)} continue
+            if {abs($xb - $xc) < 0.7} {error "straps of $b and $c at x = $xb and $xc are too close"}
+        }
+    }
+
+    # tracks from the floor up, each filled from the left
+    set track {}
+    set level 0
+    while {[dict size $track] < [dict size $nets]} {
+        set ready {}
+        dict for {net span} $nets {
+            if {[dict exists $track $net]} continue
+            set free 1
+            foreach below [dict get $above $net] {
+                if {![dict exists $track $below] || [dict get $track $below] >= $level} {set free 0}
+            }
+            if {$free} {lappend ready [list $net {*}$span]}
+        }
+        if {$ready eq ""} {
+            set left [lmap net [dict keys $nets] {if {[dict exists $track $net]} continue; set net}]
+            error "the channel cannot order [join $left {, }], whose straps block each other"
+        }
+        set edge -1e9
+        foreach candidate [lsort -real -index 1 $ready] {
+            lassign $candidate net low high
+            if {$low < $edge + 0.5} continue
+            dict set track $net $level
+            set edge $high
+        }
+        incr level
+    }
+    set first [expr {$floor + 0.5}]
+    if {$first + ($level - 1) * $pitch + 0.5 > $ceiling} {
+        error [format "the channel needs %.2f um more height" [expr {$first + ($level - 1) * $pitch + 0.5 - $ceiling}]]
+    }
+
+    # straps, tracks and port labels
+    dict for {net span} $nets {
+        lassign $span low high
+        set y [row::centre [expr {$first + [dict get $track $net] * $pitch}]]
+        foreach terminal $terminals {
+            lassign $terminal name x y0 kind x1 x2
+            if {$name ne $net} continue
+            if {$kind eq "mim"} {
+                row::rect metal4 $x1 [expr {$y0 - 0.5}] $x2 [expr {$y + 0.2}]
+            } elseif {$y0 < $split} {
+                row::rect metal3 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                row::pad via3 $x $y 0.32
+            } else {
+                row::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y0 + 0.2}]
+                row::pad via3 $x $y 0.32
+            }
+        }
+        # straps of one net from both rows that come too close for a gap are joined at the track
+        set xs [lsort -real [lmap terminal $terminals {
+            if {[lindex $terminal 0] ne $net || [lindex $terminal 3] eq "mim"} continue
+            lindex $terminal 1
+        }]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.7} {row::rect metal3 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]}
+        }
+        row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+        set port [lsearch -exact $ports $net]
+        if {$port >= 0} {
+            box [row::grid $low] [row::grid [expr {$y - 0.2}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.2}]]
+            label $net c metal4
+            port make [expr {$port + 1}]
+        }
+    }
+    return $level
+}
+
+# A net joined where it lies, by one metal4 run at y over its terminals so far, each strapped up or
+# down to it in metal3. Its terminals leave the channel. Runs of different nets at one y must not
+# overlap, and a run must keep 0.3 um from the channel's first track.
+proc row::local {net y} {
+    variable terminals
+    set y [row::centre $y]
+    set low 1e9
+    set high -1e9
+    set rest {}
+    foreach terminal $terminals {
+        lassign $terminal name x y0 kind
+        if {$name ne $net} {
+            lappend rest $terminal
+            continue
+        }
+        if {$kind eq "mim"} {error "$net: a MIM plate cannot join a local run"}
+        # at least 0.6 um long, for the least metal3 area
+        set bottom [expr {min($y, $y0, ($y + $y0) / 2.0 - 0.1)}]
+        set upper [expr {max($y, $y0, ($y + $y0) / 2.0 + 0.1)}]
+        row::rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$upper + 0.2}]
+        row::pad via3 $x $y 0.32
+        set low [expr {min($low, $x - 0.2)}]
+        set high [expr {max($high, $x + 0.2)}]
+    }
+    if {$low > $high} {error "$net has no terminal to join"}
+    set high [expr {max($high, $low + 1.0)}]
+    row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+    set terminals $rest
+    return [list $low $high]
+}
+
+# Common-centroid arrays of unit devices without rings of their own. Metal2 buses run along the rows
+# and metal3 risers join them across rows. A riser may pass over devices, so risers need only a distinct x.
+
+namespace eval unit {
+    variable gap 0.3
+    variable columns {}
+    variable gates {}
+    variable risers {}
+    variable buses {}
+}
+
+# gate-side diffusion edge from the generator's bounds, and gate contact centre from the diffusion
+proc unit::offsets {model} {
+    if {[string match p* $model]} {return {0.5 0.32}}
+    return {0.44 0.275}
+}
+
+proc unit::shift {name dx dy} {
+    select cell $name
+    if {$dx > 0} {move e [row::grid $dx]} elseif {$dx < 0} {move w [row::grid [expr {-$dx}]]}
+    if {$dy > 0} {move n [row::grid $dy]} elseif {$dy < 0} {move s [row::grid [expr {-$dy}]]}
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+proc unit::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# One row of parts centred on x = centre. A part is {name model w l nf even gate odd}, where even and
+# odd are the nets of its source and drain columns counted from the left. With side s the gate
+# contacts lie below the row and every diffusion starts at y = edge; with side n they lie above and
+# every diffusion ends there. Columns shorter than reach are carried on in metal1 away from the gate.
+proc unit::row {centre edge side parts {reach 0}} {
+    variable gap
+    variable columns
+    variable gates
+
+    # generate left to right, then centre the row
+    set cursor 0.0
+    set placed {}
+    foreach part $parts {
+        lassign $part name model w l nf even gate odd
+        if {$nf > 1 && $l < 0.35} {error "$name: fingers under 0.35 um need their own gate wiring"}
+        set top [expr {$side eq "n"}]
+        set parameters [list w $w l $l nf $nf guard 0 topc $top botc [expr {1 - $top}]]
+        box [row::grid $cursor] 0um [row::grid $cursor] 0um
+        magic::gencell sky130::sky130_fd_pr__$model $name {*}[dict merge [sky130::sky130_fd_pr__${model}_defaults] $parameters]
+        select cell $name
+        lassign [box values] left bottom right upper
+        select clear
+        lappend placed [list $part $bottom $upper]
+        set cursor [expr {$right + $gap}]
+    }
+    set dx [unit::snap [expr {$centre - ($cursor - $gap) / 2.0}]]
+
+    set previous {}
+    foreach entry $placed {
+        lassign $entry part bottom upper
+        lassign $part name model w l nf even gate odd
+        lassign [unit::offsets $model] lift contact
+        if {$side eq "s"} {
+            set dy [unit::snap [expr {$edge - $bottom - $lift}]]
+            set y1 $edge
+            set y2 [expr {$edge + $w}]
+            set gatey [expr {$edge - $contact}]
+            set far [expr {max($y2, $edge + $reach)}]
+        } else {
+            set dy [unit::snap [expr {$edge - $upper + $lift}]]
+            set y1 [expr {$edge - $w}]
+            set y2 $edge
+            set gatey [expr {$edge + $contact}]
+            set far [expr {min($y1, $edge - $reach)}]
+        }
+        lassign [unit::shift $name $dx $dy] left bottom right upper
+        set middle [expr {($left + $right) / 2.0}]
+        set finger [expr {$l + 0.29}]
+        row::record $name $model $w $l $nf $middle [expr {($y1 + $y2) / 2.0}]
+
+        # source and drain columns, carried on to the reach
+        set xs {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [unit::snap [expr {$middle + ($i - $nf / 2.0) * $finger}]]
+            lappend xs $x
+            if {$i % 2 == 0} {set net $even} else {set net $odd}
+            if {$side eq "s"} {
+                if {$far > $y2} {row::rect metal1 [expr {$x - 0.115}] [expr {$y2 - 0.1}] [expr {$x + 0.115}] $far}
+                lappend columns [list $net $x $y1 $far]
+            } else {
+                if {$far < $y1} {row::rect metal1 [expr {$x - 0.115}] $far [expr {$x + 0.115}] [expr {$y1 + 0.1}]}
+                lappend columns [list $net $x $far $y2]
+            }
+        }
+
+        # gate contacts, joined in metal1 to a neighbour on the same net
+        for {set i 0} {$i < $nf} {incr i} {
+            set x1 [expr {[lindex $xs $i] + 0.165}]
+            set x2 [expr {[lindex $xs [expr {$i + 1}]] - 0.165}]
+            lappend gates [list $gate $x1 $x2 $gatey]
+            if {$previous ne "" && [lindex $previous 0] eq $gate} {
+                row::rect metal1 [lindex $previous 1] [expr {$gatey - 0.115}] $x1 [expr {$gatey + 0.115}]
+            }
+            set previous [list $gate $x2]
+        }
+
+        # a gate on the net of its first column is tied to it in metal1
+        if {$gate eq $even} {
+            set x [lindex $xs 0]
+            if {$side eq "s"} {
+                row::rect metal1 [expr {$x - 0.115}] [expr {$gatey - 0.115}] [expr {$x + 0.3}] [expr {$edge + 0.1}]
+            } else {
+                row::rect metal1 [expr {$x - 0.115}] [expr {$edge - 0.1}] [expr {$x + 0.3}] [expr {$gatey + 0.115}]
+            }
+        }
+    }
+}
+
+# Shared guard ring about the box x1 y1 x2 y2 (contact centre lines) for the devices of model:
+# substrate taps for NMOS, n-well taps over a well of the whole area for PMOS. Its left and right
+# sides carry metal1, so that the net's buses that cross them pick it up.
+proc unit::ring {model x1 y1 x2 y2 net} {
+    variable columns
+    if {[string match p* $model]} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    box [row::grid [expr {($x1 + $x2) / 2.0}]] [row::grid [expr {($y1 + $y2) / 2.0}]] \
+        [row::grid [expr {($x1 + $x2) / 2.0}]] [row::grid [expr {($y1 + $y2) / 2.0}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types]
+    # The kit's ring leaves a fixed bounding box on the cell it is drawn in, here the block itself.
+    property FIXED_BBOX {}
+    foreach x [list $x1 $x2] {
+        row::rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.4}] [expr {$x + 0.085}] [expr {$y2 - 0.4}]
+        row::rect metal1 [expr {$x - 0.115}] [expr {$y1 + 0.34}] [expr {$x + 0.115}] [expr {$y2 - 0.34}]
+        lappend columns [list $net $x [expr {$y1 + 0.34}] [expr {$y2 - 0.34}]]
+    }
+}
+
+# Tap strip across a ring from x1 to x2 at y, since no diffusion may lie more than 15 um from a tap
+proc unit::tap {model x1 x2 y} {
+    if {[string match p* $model]} {set types {nsd nsc}} else {set types {psd psc}}
+    lassign $types diffusion contact
+    row::rect $diffusion $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    row::rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    row::rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# metal3 riser of a net at x, joining every bus of the net drawn after it
+proc unit::riser {net x} {
+    variable risers
+    dict set risers $net [unit::snap $x]
+}
+
+# A metal2 bus of a net at y, with a via on every column of the net that it crosses and on every gate
+# contact at that height, carried on to the net's riser.
+proc unit::bus {net y} {
+    variable columns
+    variable gates
+    variable risers
+    variable buses
+    set low 1e9
+    set high -1e9
+    foreach column $columns {
+        lassign $column name x y1 y2
+        if {$name ne $net || $y < $y1 + 0.25 || $y > $y2 - 0.25} continue
+        row::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        row::pad via1 $x $y 0.26
+        row::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        set low [expr {min($low, $x - 0.13)}]
+        set high [expr {max($high, $x + 0.13)}]
+    }
+    foreach contact $gates {
+        lassign $contact name x1 x2 gatey
+        if {$name ne $net || abs($y - $gatey) > 0.01} continue
+        set x [unit::snap [expr {($x1 + $x2) / 2.0}]]
+        row::rect metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
+        row::pad via1 $x $y 0.26
+        set low [expr {min($low, $x - 0.2)}]
+        set high [expr {max($high, $x + 0.2)}]
+    }
+    if {$low > $high} {error "bus $net at $y meets no terminal"}
+    if {[dict exists $risers $net]} {
+        set x [dict get $risers $net]
+        row::pad via2 $x $y 0.28
+        row::pad metal3 $x $y 0.4
+        set low [expr {min($low, $x - 0.2)}]
+        set high [expr {max($high, $x + 0.2)}]
+    }
+    set high [expr {max($high, $low + 1.0)}]
+    row::rect metal2 $low [expr {$y - 0.14}] $high [expr {$y + 0.14}]
+    lappend buses [list $net $low $high $y]
+}
+
+# Risers drawn over their buses, ports labelled on a riser or else on a bus, positions written.
+proc unit::finish {ports} {
+    variable risers
+    variable buses
+    row::write_positions
+    set spans {}
+    foreach bus $buses {
+        lassign $bus net low high y
+        if {![dict exists $risers $net]} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] bottom top
+            dict set spans $net [list [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+        } else {
+            dict set spans $net [list $y $y]
+        }
+    }
+    dict for {net span} $spans {
+        set x [dict get $risers $net]
+        lassign $span bottom top
+        row::rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    }
+    set index 0
+    foreach net $ports {
+        incr index
+        if {[dict exists $spans $net]} {
+            set x [dict get $risers $net]
+            set top [lindex [dict get $spans $net] 1]
+            box [row::grid [expr {$x - 0.2}]] [row::grid [expr {$top - 0.2}]] [row::grid [expr {$x + 0.2}]] [row::grid [expr {$top + 0.2}]]
+            label $net c metal3
+        } else {
+            set found 0
+            foreach bus $buses {
+                lassign $bus name low high y
+                if {$name ne $net} continue
+                box [row::grid $low] [row::grid [expr {$y - 0.14}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.14}]]
+                label $net c metal2
+                set found 1
+                break
+            }
+            if {!$found} {error "port $net has no bus"}
+        }
+        port make $index
     }
 }

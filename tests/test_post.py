@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from capfreq.period import WaveformError
-from capfreq.post import (STABILITY_CASES, conversion, drift_ppm_per_c, linearity, main, nonlinearity_pct,
-                          gain_margin, phase_margin, stability, startup_time)
+from capfreq.post import (BIAS_NODES, BLOCK_SUPPLIES, CSP_LEVELS, CSP_PF, STABILITY_CASES, conversion,
+                          drift_ppm_per_c, gain_margin, largest_capacitance, linearity, main, nonlinearity_pct,
+                          phase_margin, stability, startup_time)
 
 from test_period import VDD, square
 
@@ -107,10 +108,11 @@ def test_gain_margin_needs_a_phase_inversion():
 @pytest.mark.parametrize("worst", [0, 3])
 def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst):
     for index, level in enumerate(STABILITY_CASES):
-        second = 10e6 if index == worst else 60e6
-        third = 100e6 if index == worst else 400e6
+        second = 25e6 if index == worst else 60e6
+        third = 200e6 if index == worst else 400e6
         frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, third)
         np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_csp_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -122,6 +124,63 @@ def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst)
     assert min(gains) == pytest.approx(gains[worst])
 
 
+def write_csp_cases(folder):
+    """Loops whose second pole falls as the CSP capacitance grows, the 0.9 V level the worst."""
+    for picofarads in CSP_PF[1:]:
+        for level in CSP_LEVELS:
+            second = 60e6 / picofarads * (0.8 if level == "0.9" else 1.0)
+            frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, 400e6)
+            np.savetxt(folder / f"stability_csp_{picofarads:g}p_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+
+
+def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
+    for level in STABILITY_CASES:
+        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 120e6, 400e6)
+        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_csp_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability()
+    printed = printed_figures(capsys)
+    least = [printed["phase_margin_deg"]] + [printed[f"csp_{c:g}p_phase_margin_deg".replace(".", "p")] for c in CSP_PF[1:]]
+    assert all(later < earlier for earlier, later in zip(least, least[1:]))
+    for wanted in (55, 60):
+        largest = printed[f"csp_largest_pf_for_{wanted}_deg"]
+        assert largest == pytest.approx(largest_capacitance(CSP_PF, least, wanted))
+        k = next(index for index, margin in enumerate(least) if margin < wanted)
+        assert CSP_PF[k - 1] <= largest <= CSP_PF[k]
+
+
+def test_largest_capacitance_interpolates_and_refuses_out_of_range():
+    assert largest_capacitance([1, 2, 3], [70, 60, 50], 55) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        largest_capacitance([1, 2, 3], [50, 45, 40], 55)
+    with pytest.raises(ValueError):
+        largest_capacitance([1, 2, 3], [70, 65, 60], 55)
+
+
+def write_bias(folder, name, period):
+    """Bias file of a square OSC: IREF rising with time, every block drawing its index in uA."""
+    time, value = square(period, period / 2)
+    nodes = [0.7 + 1e3 * time] + [0.1 * (k + 1) + 0 * time for k in range(1, len(BIAS_NODES))]
+    supplies = [1e-6 * (k + 1) + 0 * time for k in range(len(BLOCK_SUPPLIES))]
+    np.savetxt(folder / f"bias_{name}.txt", np.column_stack([time, value] + nodes + supplies))
+    edges = [t for t in crossing_times(time, value)]
+    return edges[1]
+
+
+def crossing_times(time, value):
+    above = value > VDD / 2
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (VDD / 2 - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+
+def check_bias(printed, name, end):
+    assert printed[f"bias_iref_{name}_v"] == pytest.approx(0.7 + 1e3 * end, rel=1e-6)
+    assert printed[f"bias_{BIAS_NODES[-1]}_{name}_v"] == pytest.approx(0.1 * len(BIAS_NODES))
+    for k, block in enumerate(BLOCK_SUPPLIES):
+        assert printed[f"supply_{block}_{name}_ua"] == pytest.approx(k + 1, rel=1e-6)
+
+
 def printed_figures(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
@@ -130,12 +189,14 @@ def test_conversion_figures(tmp_path, monkeypatch, capsys):
     time, value = square(3.0e-6, 1.0e-6)
     supply = np.where(value > VDD / 2, -150e-6, -90e-6)
     np.savetxt(tmp_path / "conversion.txt", np.column_stack([time, value, supply]))
+    end = write_bias(tmp_path, "5p", 3.0e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     conversion()
     printed = printed_figures(capsys)
     assert printed["period_us"] == pytest.approx(3.0, rel=1e-4)
     assert printed["supply_power_uw"] == pytest.approx((150 + 2 * 90) / 3 * VDD, rel=2e-3)
+    check_bias(printed, "5p", end)
 
 
 @pytest.mark.parametrize("bent", ["", "pins_", "series_"])
@@ -146,10 +207,19 @@ def test_linearity_figures(tmp_path, monkeypatch, capsys, bent):
             period = 0.6e-6 * picofarads + (0.012e-6 if picofarads == 6 and prefix == bent else 0)
             time, value = square(period, period / 2)
             np.savetxt(tmp_path / f"linearity_{prefix}{picofarads}p.txt", np.column_stack([time, value]))
+    # 1.4% longer with the load on CSN, 0.2% shorter with it on CSP
+    for side, stretch in (("fixture", 1.0), ("csn", 1.014), ("csp", 0.998)):
+        time, value = square(3.0e-6 * stretch, 1.5e-6 * stretch)
+        np.savetxt(tmp_path / f"linearity_side_{side}.txt", np.column_stack([time, value]))
+    ends = {name: write_bias(tmp_path, name, 0.6e-6 * float(name[:-1])) for name in ("2p", "10p")}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     linearity()
     printed = printed_figures(capsys)
+    assert printed["csn_load_shift_pct"] == pytest.approx(1.4, rel=1e-3)
+    assert printed["csp_load_shift_pct"] == pytest.approx(-0.2, rel=1e-2)
+    for name, end in ends.items():
+        check_bias(printed, name, end)
     assert printed[f"period_{bent}6p_us"] == pytest.approx(3.612, rel=1e-4)
     expected = nonlinearity_pct(CAPACITANCE, [0.6 * c + (0.012 if c == 6 else 0) for c in CAPACITANCE])
     for prefix in ["", "pins_", "series_"]:
