@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bias_mirror integrator_amp comparator steering
+DRAWN := bias_mirror integrator_amp comparator steering threshold_ladder
 
 CROSSINGS := crossings/capfreq_crossings.toml
 CROSSING_CORNERS := ss_hv_cold ss_lv_hot ss_hv_hot ff_lv_hot ff_lv_cold ff_hv_cold tt_lv_cold tt_hv_hot \

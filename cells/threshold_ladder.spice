@@ -11,6 +11,10 @@ XR6 T5 LOW VSS sky130_fd_pr__res_high_po W=1.41 L=64
 XR7 LOW T7 VSS sky130_fd_pr__res_high_po W=1.41 L=64
 XR8 T7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=64
 
+* end units of the drawn row, shorted to VSS, so that the outer string units see the same etch
+XRDUM1 VSS VSS VSS sky130_fd_pr__res_high_po W=1.41 L=64
+XRDUM2 VSS VSS VSS sky130_fd_pr__res_high_po W=1.41 L=64
+
 * midpoint bypass, 2 pF
 XC1 VMID VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
@@ -31,9 +35,4 @@ XS3 LOW SELB VTH HIGH sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.36 ad=0.9744 as=0.9
 XS2 HIGH SEL VTH HIGH sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * passes 0.9 V, width of XS1
 XS4 HIGH SELB VTH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.27 ad=0.37 as=0.37 pd=3.12 ps=3.12
-
-* estimated wire loads
-Cw_vth VTH VSS 10f
-Cw_high HIGH VSS 5f
-Cw_low LOW VSS 5f
 .ends threshold_ladder

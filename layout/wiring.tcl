@@ -851,3 +851,169 @@ proc unit::finish {ports} {
         port make $index
     }
 }
+
+# Resistor strings of equal high-resistance poly units, and MIM capacitors strapped to row tracks
+
+namespace eval resistor {
+    variable spacing 0.48
+}
+
+# A string of equal res_high_po units of width w side by side in one generated cell, hung from the
+# row height, dummy units first and last in units. The kit's generator ignores its dummy option, so
+# the dummies are units of their own with both ends tied to the guard ring in local interconnect.
+# nodes runs along the string from the top of its first unit. Neighbouring units are joined in
+# metal1 alternately at the bottom and the top, so every even node lies at the top. Each node in
+# taps gets a strap to its row track, and an end node on bulk is joined to the dummy beside it.
+# Returns the bounds, the heights of the top and bottom pads and the unit centres.
+proc resistor::series {units w l nodes bulk taps} {
+    variable spacing
+    set count [llength $units]
+    if {[llength $nodes] != $count - 1} {error "$count units need [expr {$count - 1}] nodes"}
+    set size [string map {. p} [format %.2f $w]]
+    set name [lindex $units 0]_STRING
+    set bounds [row::generate $name sky130_fd_pr__res_high_po_$size [list w $w l $l nx $count snake 0 guard 1]]
+    lassign $bounds left bottom right upper
+    set middle [expr {($left + $right) / 2.0}]
+    set centre [expr {($bottom + $upper) / 2.0}]
+
+    # Pad and ring positions come from the generator's rules, so they are checked against the bounds.
+    set pitch [expr {$w + $spacing}]
+    set ringx [expr {($count - 1) * $pitch / 2.0 + $w / 2.0 + $spacing + 0.085}]
+    set ringy [expr {$l / 2.0 + 2.08 + $spacing + 0.085}]
+    if {abs(($right - $left) / 2.0 - $ringx - 0.21) > 0.1 || abs(($upper - $bottom) / 2.0 - $ringy - 0.21) > 0.1} {
+        error "$name: unexpected unit geometry"
+    }
+    set top [expr {$centre + $l / 2.0 + 0.9975}]
+    set foot [expr {$centre - $l / 2.0 - 0.9975}]
+    set half [expr {$w / 2.0 - 0.05}]
+
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$middle + ($i - ($count - 1) / 2.0) * $pitch}]
+        lappend xs $x
+        row::record [lindex $units $i] res_high_po_$size $w $l 1 $x $centre
+    }
+
+    # dummies tied to the ring at both ends
+    foreach i [list 0 [expr {$count - 1}]] side {-1 1} {
+        set x [lindex $xs $i]
+        foreach y [list $top $foot] {
+            row::rect li [expr {min($x, $middle + $side * $ringx)}] [expr {$y - 0.5}] \
+                [expr {max($x, $middle + $side * $ringx)}] [expr {$y + 0.5}]
+        }
+    }
+
+    # jumpers, node j between units j and j + 1 of the row, whose unit 0 is a dummy
+    for {set j 1} {$j < $count - 2} {incr j} {
+        if {$j % 2} {set y $foot} else {set y $top}
+        row::rect metal1 [expr {[lindex $xs $j] - $half}] [expr {$y - 0.5}] [expr {[lindex $xs [expr {$j + 1}]] + $half}] [expr {$y + 0.5}]
+    }
+    set last [expr {[llength $nodes] - 1}]
+    if {[lindex $nodes 0] eq $bulk} {
+        row::rect metal1 [expr {[lindex $xs 0] - $half}] [expr {$top - 0.5}] [expr {[lindex $xs 1] + $half}] [expr {$top + 0.5}]
+    }
+    if {[lindex $nodes $last] eq $bulk} {
+        if {$last % 2} {set y $foot} else {set y $top}
+        row::rect metal1 [expr {[lindex $xs end-1] - $half}] [expr {$y - 0.5}] [expr {[lindex $xs end] + $half}] [expr {$y + 0.5}]
+    }
+
+    # straps on the taps, an end node on its own pad
+    foreach net $taps {
+        set j [lsearch -exact $nodes $net]
+        if {$j < 0} {error "$net is no node of the string"}
+        if {$j % 2} {set y $foot} else {set y $top}
+        if {$j == 0} {
+            set x [lindex $xs 1]
+        } elseif {$j == $last} {
+            set x [lindex $xs $last]
+        } else {
+            set x [expr {([lindex $xs $j] + [lindex $xs [expr {$j + 1}]]) / 2.0}]
+        }
+        row::lift $x $y metal1
+        row::connect $net $x $y
+    }
+
+    set ::row::top [expr {max($::row::top, $upper)}]
+    set ::row::cursor [expr {$right + $::row::gap}]
+    return [list $bounds $top $foot $xs]
+}
+
+namespace eval plate {}
+
+# A MIM capacitor with its bounds' top left corner at (x, top). Its bottom plate is left to the
+# block's own metal3.
+proc plate::place {name w l x top} {
+    box [row::grid $x] 0um [row::grid $x] 0um
+    # The generator clips each side to 30 um, a limit of its own that no rule sets, so it is raised
+    # to the size asked for.
+    set limit [expr {max($w, $l, 30.0)}]
+    set parameters [list w $w l $l wmax $limit lmax $limit]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $parameters]
+    select cell $name
+    lassign [box values] left bottom right upper
+    unit::shift $name [expr {$x - $left}] [expr {$top - $upper}]
+    select cell $name
+    set bounds [box values]
+    select clear
+    lassign $bounds left bottom right upper
+    row::record $name cap_mim_m3_1 $w $l 1 [expr {$left + 0.2 + $w / 2.0}] [expr {($bottom + $upper) / 2.0}]
+    set ::row::top [expr {max($::row::top, $upper)}]
+    return $bounds
+}
+
+# The top plate's metal4 strap up to its net's track, over the plate's width or from x1 to x2
+proc plate::strap {net bounds w {x1 {}} {x2 {}}} {
+    lassign $bounds left bottom right upper
+    if {$x1 eq ""} {
+        set x1 [expr {$left + 0.395}]
+        set x2 [expr {$left + $w - 0.395}]
+    }
+    lappend ::row::terminals [list $net [expr {($x1 + $x2) / 2.0}] $upper mim $x1 $x2]
+}
+
+# Matched resistors as separate units in one guard ring
+
+namespace eval matched {}
+
+# Equal res_high_po_0p35 units of length l side by side in one generated cell with one guard ring on
+# bulk. Each unit is {name bottom top}, the nets of its two ends. An end on bulk is tied to the ring
+# in metal1, and every other end climbs to a metal3 strap. The ring reaches its net through the
+# first unit's top, so the first unit is a dummy.
+proc matched::resistors {name l bulk units} {
+    set count [llength $units]
+    set ::row::cursor [expr {$::row::cursor + $::row::gap}]
+    set bounds [row::generate $name sky130_fd_pr__res_high_po_0p35 [list l $l nx $count viagt 100 viagb 100]]
+    lassign $bounds left bottom right upper
+
+    # The unit pitch is the generator's, checked against the bounds.
+    set step 0.83
+    if {abs($right - $left - 2.01 - ($count - 1) * $step) > 0.006} {error "$name: unexpected unit pitch"}
+    set middle [expr {($left + $right) / 2.0}]
+    set ends [list [expr {$bottom + 1.9}] [expr {$upper - 1.9}]]
+    set rings [list [expr {$bottom + 0.265}] [expr {$upper - 0.265}]]
+
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $units $i] unit low high
+        set x [row::centre [expr {$middle + ($i - ($count - 1) / 2.0) * $step}]]
+        row::record $unit res_high_po_0p35 0.35 $l 1 $x [expr {($bottom + $upper) / 2.0}]
+        foreach net [list $low $high] y $ends ring $rings {
+            set y [row::centre $y]
+            row::rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+            if {$net eq $bulk} {
+                row::rect metal1 [expr {$x - 0.16}] [expr {min($y, $ring) - 0.2}] [expr {$x + 0.16}] [expr {max($y, $ring) + 0.2}]
+            } else {
+                row::lift $x $y metal1
+                row::connect $net $x $y
+            }
+        }
+        if {$i == 0} {
+            if {$high ne $bulk} {error "$name: the first unit's top must be on $bulk"}
+            set ringy [row::centre [lindex $rings 1]]
+            row::lift $x $ringy metal1
+            row::connect $bulk $x $ringy
+        }
+    }
+    set ::row::top [expr {max($::row::top, $upper)}]
+    set ::row::cursor [expr {$right + $::row::gap}]
+    return [list $left $bottom $right $upper]
+}

@@ -1,6 +1,6 @@
 """Makes the datasheet's PNG plots in this folder (`make plots`): the benches are rerun with signoff sim
-under build/plots, and the drawn blocks' GDS under build/layout is rendered with KLayout.
-The PNG files beside this script are its output."""
+under build/plots, and the drawn blocks' GDS under build/layout is rendered with KLayout (alone with the
+argument layouts). The PNG files beside this script are its output."""
 
 import os
 import subprocess
@@ -22,7 +22,7 @@ from capfreq.post import DRIFT_TEMPS, LINEARITY_PF  # noqa: E402
 HERE = Path(__file__).resolve().parent
 WORK = ROOT / "build" / "plots"
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-DRAWN = ["bias_mirror", "integrator_amp", "comparator"]
+DRAWN = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering"]
 RUNS = [("linearity", corner, []) for corner in CORNERS] + \
        [("startup", corner, []) for corner in CORNERS] + \
        [("drift", "tt", []), ("stability", "tt", ["--at", "cfb=2e-12,1e-11"])]
@@ -138,6 +138,9 @@ def layouts():
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1:] == ["layouts"]:
+        layouts()
+        return
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
         folders = dict(zip([(bench, corner) for bench, corner, _ in RUNS], pool.map(simulate, RUNS)))
     linearity(folders)
