@@ -12,13 +12,13 @@
 
 * Every NMOS mirror unit is a composite of two devices in series. XMN1 to XMN3, which set IUP
 * and IDN, are two L = 15 um devices each, since the models stop at L = 20 um and single units'
-* mismatch set most of the period sigma. The bias units XMN4 to XMN6 are two L = 10 um devices,
-* which track them over the corners and keep small the gate capacitance that the bench current
-* charges on IREF at power-up.
+* mismatch set most of the period sigma. The bias units XMN4 to XMN6 are two L = 11.5 um devices.
 
-* The layout draws every device as two parallel halves in a common-centroid array. The halves of
-* XMN4 to XMN6 (6.2 and 6.885 um) fall below the 7 um bin edge of the kit's models, where they no
-* longer track XMN1, so IB_AMP and IB_CMP come out 0.6% low at tt and 1.9% low at ss_cold.
+* The layout draws every device as two parallel halves in a common-centroid array. L = 11.5 um is
+* the shortest half-micron step at which the narrower half of a bias unit (7.07 um) stays inside
+* the kit's 7 um width bin, where it tracks XMN1 over the corners. Below the bin edge IB_AMP and
+* IB_CMP came out up to 1.9% low. A longer unit would only add gate capacitance that the bench
+* current has to charge on IREF at power-up.
 
 * Reference branch
 * d 0.27 g 0.73 s 0.035 b 0, 2 uA
@@ -46,17 +46,17 @@ XMNC3 PDIODE NCAS NSRC3 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.46
 
 * Amplifier bias
 * d 0.27 g 0.73 s 0.035 b 0, 2 uA
-XMN4A NSRC4 IREF NMID4 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
+XMN4A NSRC4 IREF NMID4 VSS sky130_fd_pr__nfet_01v8 L=11.5 W=14.14 ad=4.1006 as=4.1006 pd=28.86 ps=28.86
 * d 0.035 g 0.73 s 0 b 0, 2 uA
-XMN4B NMID4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
+XMN4B NMID4 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=11.5 W=15.76 ad=4.5704 as=4.5704 pd=32.1 ps=32.1
 * d 0.80 g 1.00 s 0.27 b 0, 2 uA
 XMNC4 IB_AMP NCAS NSRC4 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
 
 * Comparator bias
 * d 0.27 g 0.73 s 0.035 b 0, 2 uA
-XMN5A NSRC5 IREF NMID5 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
+XMN5A NSRC5 IREF NMID5 VSS sky130_fd_pr__nfet_01v8 L=11.5 W=14.14 ad=4.1006 as=4.1006 pd=28.86 ps=28.86
 * d 0.035 g 0.73 s 0 b 0, 2 uA
-XMN5B NMID5 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
+XMN5B NMID5 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=11.5 W=15.76 ad=4.5704 as=4.5704 pd=32.1 ps=32.1
 * d 0.80 g 1.00 s 0.27 b 0, 2 uA
 XMNC5 IB_CMP NCAS NSRC5 VSS sky130_fd_pr__nfet_01v8 L=4 W=8.51 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
 
@@ -84,10 +84,10 @@ XMNB NCAS NCAS NREP VSS sky130_fd_pr__nfet_01v8 L=4 W=8.39 ad=2.4331 as=2.4331 p
 XMNT NREP NCAS VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.87 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
 
 * PMOS cascode gate, the same arrangement from VDD
-* d 0.60 g 0.73 s 0.035 b 0, 2.03 uA
-XMN6A PCAS IREF NMID6 VSS sky130_fd_pr__nfet_01v8 L=10 W=12.4 ad=3.596 as=3.596 pd=25.38 ps=25.38
-* d 0.035 g 0.73 s 0 b 0, 2.03 uA
-XMN6B NMID6 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=13.77 ad=3.9933 as=3.9933 pd=28.12 ps=28.12
+* d 0.60 g 0.73 s 0.035 b 0, 2.04 uA
+XMN6A PCAS IREF NMID6 VSS sky130_fd_pr__nfet_01v8 L=11.5 W=14.14 ad=4.1006 as=4.1006 pd=28.86 ps=28.86
+* d 0.035 g 0.73 s 0 b 0, 2.04 uA
+XMN6B NMID6 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=11.5 W=15.76 ad=4.5704 as=4.5704 pd=32.1 ps=32.1
 * d 0.60 g 0.60 s 1.42 b 1.62, 2 uA
 XMPB PCAS PCAS PREP VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=18.12 ad=5.2548 as=5.2548 pd=36.82 ps=36.82
 * d 1.42 g 0.60 s 1.62 b 1.62, 2 uA

@@ -11,14 +11,14 @@ snap microns
 
 # bias units, upper row
 unit::row 0 13.0 s {
-    {XDUM1   nfet_01v8 6.2   10 1 VSS   VSS  VSS}
-    {XMN5A_1 nfet_01v8 6.2   10 1 NSRC5 IREF NMID5}
-    {XMN5B_1 nfet_01v8 6.885 10 1 NMID5 IREF VSS}
-    {XMN4A_1 nfet_01v8 6.2   10 1 NSRC4 IREF NMID4}
-    {XMN4B_1 nfet_01v8 6.885 10 1 NMID4 IREF VSS}
-    {XMN6A_1 nfet_01v8 6.2   10 1 PCAS  IREF NMID6}
-    {XMN6B_1 nfet_01v8 6.885 10 1 NMID6 IREF VSS}
-    {XDUM2   nfet_01v8 6.885 10 1 VSS   VSS  VSS}
+    {XDUM1   nfet_01v8 7.07  11.5 1 VSS   VSS  VSS}
+    {XMN5A_1 nfet_01v8 7.07  11.5 1 NSRC5 IREF NMID5}
+    {XMN5B_1 nfet_01v8 7.88  11.5 1 NMID5 IREF VSS}
+    {XMN4A_1 nfet_01v8 7.07  11.5 1 NSRC4 IREF NMID4}
+    {XMN4B_1 nfet_01v8 7.88  11.5 1 NMID4 IREF VSS}
+    {XMN6A_1 nfet_01v8 7.07  11.5 1 PCAS  IREF NMID6}
+    {XMN6B_1 nfet_01v8 7.88  11.5 1 NMID6 IREF VSS}
+    {XDUM2   nfet_01v8 7.88  11.5 1 VSS   VSS  VSS}
 }
 
 # reference and integrator units, upper row
@@ -47,19 +47,19 @@ unit::row 0 -0.8 n {
 
 # bias units, lower row
 unit::row 0 -13.0 n {
-    {XDUM7   nfet_01v8 6.885 10 1 VSS   VSS  VSS}
-    {XMN6B_2 nfet_01v8 6.885 10 1 VSS   IREF NMID6}
-    {XMN6A_2 nfet_01v8 6.2   10 1 NMID6 IREF PCAS}
-    {XMN4B_2 nfet_01v8 6.885 10 1 VSS   IREF NMID4}
-    {XMN4A_2 nfet_01v8 6.2   10 1 NMID4 IREF NSRC4}
-    {XMN5B_2 nfet_01v8 6.885 10 1 VSS   IREF NMID5}
-    {XMN5A_2 nfet_01v8 6.2   10 1 NMID5 IREF NSRC5}
-    {XDUM8   nfet_01v8 6.2   10 1 VSS   VSS  VSS}
+    {XDUM7   nfet_01v8 7.88  11.5 1 VSS   VSS  VSS}
+    {XMN6B_2 nfet_01v8 7.88  11.5 1 VSS   IREF NMID6}
+    {XMN6A_2 nfet_01v8 7.07  11.5 1 NMID6 IREF PCAS}
+    {XMN4B_2 nfet_01v8 7.88  11.5 1 VSS   IREF NMID4}
+    {XMN4A_2 nfet_01v8 7.07  11.5 1 NMID4 IREF NSRC4}
+    {XMN5B_2 nfet_01v8 7.88  11.5 1 VSS   IREF NMID5}
+    {XMN5A_2 nfet_01v8 7.07  11.5 1 NMID5 IREF NSRC5}
+    {XDUM8   nfet_01v8 7.07  11.5 1 VSS   VSS  VSS}
 }
 
 # NMOS cascodes, replica and start-up. Columns are carried up 8.9 um so that the small devices
 # meet all fourteen buses of the row.
-unit::row 0 21.4 s {
+unit::row 0 22.4 s {
     {XDUM9 nfet_01v8 8.51 4 1 VSS    VSS  VSS}
     {XMNC4 nfet_01v8 8.51 4 1 NSRC4  NCAS IB_AMP}
     {XMNC2 nfet_01v8 8.66 4 1 NSRC2  NCAS IDN}
@@ -74,12 +74,12 @@ unit::row 0 21.4 s {
 } 8.9
 
 # NMOS ring and tap strips
-unit::ring nfet_01v8 -64.6 -21.2 64.6 31.4 VSS
+unit::ring nfet_01v8 -64.6 -22.2 64.6 32.4 VSS
 unit::tap nfet_01v8 -64.6 64.6 11.65
 unit::tap nfet_01v8 -64.6 64.6 -11.65
 
 # PMOS cascodes and their replica
-unit::row 0 35.2 s {
+unit::row 0 36.2 s {
     {XDUM11 pfet_01v8_lvt 9.15  4 1 VDD   VDD  VDD}
     {XMPC1  pfet_01v8_lvt 9.15  4 2 PSRC1 PCAS PDIODE}
     {XMPC2  pfet_01v8_lvt 9.135 4 2 PSRC2 PCAS IUP}
@@ -89,7 +89,7 @@ unit::row 0 35.2 s {
 }
 
 # PMOS mirror units as 3 2 1 1 2 3, the reference in the middle
-unit::row 0 46.6 s {
+unit::row 0 47.6 s {
     {XDUM13 pfet_01v8_lvt 26.015 20 1 VDD   VDD    VDD}
     {XMP3_1 pfet_01v8_lvt 26.015 20 1 VDD   PDIODE NCAS}
     {XMP2_1 pfet_01v8_lvt 26.015 20 1 VDD   PDIODE PSRC2}
@@ -101,8 +101,8 @@ unit::row 0 46.6 s {
 }
 
 # n-well ring and tap strip
-unit::ring pfet_01v8_lvt -86.0 33.4 86.0 74.2 VDD
-unit::tap pfet_01v8_lvt -86.0 86.0 45.2
+unit::ring pfet_01v8_lvt -86.0 34.4 86.0 75.2 VDD
+unit::tap pfet_01v8_lvt -86.0 86.0 46.2
 
 # unit nets rise on the left, shared nets on the right
 set x -65.6
@@ -137,22 +137,22 @@ foreach sign {1 -1} {
 }
 
 # buses of the cascode row
-unit::bus NCAS 21.125
-set y 21.9
+unit::bus NCAS 22.125
+set y 22.9
 foreach net {NSRC4 IB_AMP NSRC2 IDN NSRC1 IREF NSRC3 PDIODE NSRC5 IB_CMP NCAS NREP VSS VDD} {
     unit::bus $net $y
     set y [expr {$y + 0.6}]
 }
 
 # buses of the PMOS rows
-unit::bus PCAS 34.88
-set y 35.7
+unit::bus PCAS 35.88
+set y 36.7
 foreach net {PSRC1 PDIODE PSRC2 IUP PREP PCAS VDD} {
     unit::bus $net $y
     set y [expr {$y + 0.6}]
 }
-unit::bus PDIODE 46.28
-set y 47.2
+unit::bus PDIODE 47.28
+set y 48.2
 foreach net {VDD NCAS PSRC2 PSRC1} {
     unit::bus $net $y
     set y [expr {$y + 0.6}]

@@ -14,12 +14,14 @@ PCAS = 0.60
 
 # The three NMOS units that set IUP and IDN (XMN1, the reference, and XMN2 and XMN3) are each two
 # L = 15 um devices in series, a composite of 30 um, because their mismatch set most of the period
-# sigma and the models stop at L = 20 um. The bias units XMN4 to XMN6 are two L = 10 um devices,
-# which track the others over the corners while the gate capacitance on IREF, which the 2 uA bench
-# current charges at power-up, stays small. NMID is the node inside each composite.
+# sigma and the models stop at L = 20 um. The bias units XMN4 to XMN6 are two L = 11.5 um devices.
+# The layout splits every device into two parallel halves, and at L = 11.5 the narrower half comes
+# out 7.07 um wide, just inside the kit's 7 um width bin of XMN1 to XMN3, so that the units track
+# over the corners. A longer unit would only add gate capacitance on IREF, which the 2 uA bench
+# current charges at power-up. NMID is the node inside each composite.
 NMID = 0.035
 COMPOSITE_UNIT = 15
-BIAS_UNIT = 10
+BIAS_UNIT = 11.5
 
 # cascode sources, also the replica nodes NREP and PREP of the cascode-gate stacks
 NSOURCE = 0.27

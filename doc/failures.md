@@ -142,6 +142,69 @@ edges left the 5 nm grid. Via centres now sit on a 10 nm grid, with their metal 
 1.27 um, metal4 tracks of single-terminal nets under the least area, metal2 notches where a via pad stood
 proud of a bar by 5 nm, and via1 stacks off centre in their metal. Each was fixed in the wiring script.
 
+**Mirror halves below the model's width bin.** The common-centroid mirror draws every device as two
+parallel halves. The halves of XMN4 to XMN6 (6.2 and 6.885 um at L = 10 um) fell below the 7 um edge of a
+width bin of the nfet models, where they stopped tracking the L = 15 um units of XMN1 to XMN3, and IB_AMP
+and IB_CMP came out 0.61% low at tt and 1.86% at ss_cold against the 1% row of the mirror's own
+configuration. The bias units are now L = 11.5 um, the shortest half-micron step whose
+halves clear the bin (7.07 and 7.88 um), which adds 9.8% to the gate area on IREF. The row then gives 0.34,
+0.74 and 0.33%, and start-up at ss_cold is 17.8 us. Making them equal to XMN1 to XMN3 also passed but added
+38% to that gate area, which the bench current charges at power-up.
+
+**Ring contacts and tap distance in the mirror arrays.** Magic's met1.5 rule flagged the shared guard
+rings where their contacts met the metal1 bar, and the latch-up rules LU.2 and LU.3 found devices in the
+middle of the wide arrays too far from a tap. The ring contacts were re-spaced and tap strips now run
+between the array rows. The kit's guard_ring procedure also keeps a fixed bounding-box property on the
+cell it draws, which clipped the resized ring until the property was cleared.
+
+**MIM spacing under the amplifier's tracks.** The first two-row amplifier failed DRC where its lowest
+metal4 track ran 1.2 um above the Miller capacitor. The first track now sits 1.4 um above the MIM.
+
+**Straps of one net too close.** Two metal3 straps of REPLICA ended 0.25 um apart in the amplifier's
+channel and failed the spacing rule, though they are the same net. Straps of one net that end close
+together are now joined into one.
+
+**Channel order in the amplifier.** With the nulling gate's diode XMD above XM11 and XM12, the channel
+could not order the VNULL and REPLICA straps against theirs, since each had to cross the other. XMD now
+sits at the right-hand end of the PMOS row.
+
+**Channel too low.** With nine tracks between the rows, the PMOS row hung from y = 32.06 um left the
+topmost track 0.14 um short of its spacing to the diffusion. The PMOS row now hangs from y = 32.2 um.
+
+**The resistor generator draws no dummies.** The kit's res_high_po generator ignores its dummy option, so
+the first ladder had eight units and no dummy at either end. The row is now ten units, the two outer ones
+tied to VSS at both ends and listed in the schematic as XRDUM1 and XRDUM2 so that LVS sees them.
+
+**MIM clipped to 30 um.** LVS found the 2 pF bypass at 900 um2 against the schematic's 992.25 um2,
+because the kit's MIM generator limits each side to 30 um on its own. Neither DRC deck sets that limit,
+so the ladder's MIM placement raises the generator's limits to the size asked for.
+
+**MIM bottom plates 1.0 um apart.** KLayout flagged capm.2b between the ladder's bypass and a tap hold
+capacitor, which need 1.2 um. The gap is now 1.4 um.
+
+**Taps that cross each other.** With the switches to the right of the string, the HIGH and LOW tracks
+each had to pass over the other tap's hold capacitor, which the channel cannot order. The switches now
+sit left of the string, the bypass under the two hold capacitors, and the tracks run HIGH, VMID, LOW.
+
+**Coupling across a comparator stage.** The first compact comparator (a PMOS row over an NMOS row for the
+later stages, risers 0.8 um apart in signal order) was slower than the one it replaced, 7.76 against
+7.44 ns at tt. A stage's gain multiplies the capacitance from its input to its output, and 0.5 fF from
+GAIN2 to PUSHPULL alone cost 0.47 ns. The risers of nets that swing in opposite directions now stand
+1.6 um apart and off the drains, and every fast net takes the bus level nearest the gates.
+
+**Comparator loads split below their width.** The common-centroid loads draw XM5 to XM8 as halves of
+1.1 and 0.725 um, which fall in narrower model bins than the whole devices and move the ratio of the
+cross pair to the diodes. The halves cost 0.3 ns before any wiring (5.23 against 4.93 ns at tt with the
+wiring capacitors removed). It is kept as the cost of the arrangement, and the delay budget is listed as
+open (see the attempt record for the comparator's delay).
+
+**Comparator bus beside a diode tie.** A metal1 bus pad 0.1 um from a diode's tie failed spacing. The first
+bus level now sits 0.5 um off the diffusion edge instead of 0.4 um.
+
+**Gate stub drawn the wrong way.** A downward metal1 stub from a gate was drawn with its box inverted,
+which gave DRC errors and left PRE1 and PRE2 open in LVS. The stub now takes the lower and the upper of its
+two heights in order.
+
 ## Converter
 
 **Comparator three times slower in the loop than on its bench.** The conversion run at tt gave 3.086 us, only

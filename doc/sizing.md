@@ -14,12 +14,12 @@ Each width is swept in ngspice at 1.62 V, ss, -40 C with every terminal held at 
 | XMN2B | nfet (as XMN1B) | 15 | 20.39 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
 | XMN3A | nfet (as XMN1A) | 15 | 18.2 | 0.27 | 0.73 | 0.035 | 0 | check | 2 uA |
 | XMN3B | nfet (as XMN1B) | 15 | 20.39 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
-| XMN4A | nfet | 10 | 12.4 | 0.27 | 0.73 | 0.035 | 0 | 2 uA | 2 uA |
-| XMN4B | nfet | 10 | 13.77 | 0.035 | 0.73 | 0 | 0 | 2 uA | 2 uA |
-| XMN5A | nfet (as XMN4A) | 10 | 12.4 | 0.27 | 0.73 | 0.035 | 0 | check | 2 uA |
-| XMN5B | nfet (as XMN4B) | 10 | 13.77 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
-| XMN6A | nfet (as XMN4A) | 10 | 12.4 | 0.6 | 0.73 | 0.035 | 0 | check | 2.04 uA |
-| XMN6B | nfet (as XMN4B) | 10 | 13.77 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
+| XMN4A | nfet | 11.5 | 14.14 | 0.27 | 0.73 | 0.035 | 0 | 2 uA | 2 uA |
+| XMN4B | nfet | 11.5 | 15.76 | 0.035 | 0.73 | 0 | 0 | 2 uA | 2 uA |
+| XMN5A | nfet (as XMN4A) | 11.5 | 14.14 | 0.27 | 0.73 | 0.035 | 0 | check | 2 uA |
+| XMN5B | nfet (as XMN4B) | 11.5 | 15.76 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
+| XMN6A | nfet (as XMN4A) | 11.5 | 14.14 | 0.6 | 0.73 | 0.035 | 0 | check | 2.04 uA |
+| XMN6B | nfet (as XMN4B) | 11.5 | 15.76 | 0.035 | 0.73 | 0 | 0 | check | 2 uA |
 | XMNC1 | nfet | 4 | 8.55 | 0.73 | 1 | 0.27 | 0 | 2 uA | 2 uA |
 | XMNC2 | nfet | 4 | 8.66 | 0.59 | 1 | 0.27 | 0 | 2 uA | 2 uA |
 | XMNC3 | nfet | 4 | 8.51 | 0.79 | 1 | 0.27 | 0 | 2 uA | 2 uA |
