@@ -203,8 +203,13 @@ def stability():
             found.append(phase_margin(frequency, gain_db, phase_deg)[1])
         least.append(min(found))
         figure(f"csp_{picofarads:g}p_phase_margin_deg".replace(".", "p"), least[-1])
+    # A loop already under the margin at the fixture's own pin gives no figure, and its row then has no
+    # value, while the phase-margin rows above still stand.
     for margin in CSP_MARGINS:
-        figure(f"csp_largest_pf_for_{margin}_deg", largest_capacitance(CSP_PF, least, margin))
+        try:
+            figure(f"csp_largest_pf_for_{margin}_deg", largest_capacitance(CSP_PF, least, margin))
+        except ValueError as error:
+            print(f"no csp_largest_pf_for_{margin}_deg: {error}", file=sys.stderr)
 
 
 def largest_capacitance(capacitance, margin, wanted):

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, by readers who worked concrete
 cases by hand. A second reading of the plan added cases 11 and 12. A reading of the first build, as
 netlists, benches and waveforms rerun at the corners, at crossings and with a half step, added cases 13
-to 18, and a reading of the plan for the drawn core and the model added cases 19 to 23. The tables keep
+to 18, a reading of the plan for the drawn core and the model added cases 19 to 23, and a reading of the drawn
+core added cases 24 to 28, 32 and 34 (the stage 5 cases 29 to 31 and 33 are left for the differential
+mode). The tables keep
 every case that held, its severity, what was done about it and the run or test that covers it. Where the
 covering run has been made, its result is given with the command that made it.
 
@@ -243,3 +245,90 @@ The plan for the drawn core and the model
      - serious
      - The crossover was not raised (case 14). The pin-parasitic figure is recorded without a bound.
      - Sign-off run: 237 uW at tt; pin and series figures as in case 14
+
+The drawn core
+--------------
+
+These cases come from a reading of the drawn blocks of commit 52b050d: their layout scripts, GDS and
+waveforms. Their runs are on commit 001b2b7, where all five of integrator_amp, comparator, bias_mirror,
+threshold_ladder and steering are drawn and extracted. "The sign-off run" in this table is
+``signoff run signoff/capfreq.toml`` on that commit, and each block's own run is
+``signoff run signoff/BLOCK.toml`` on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 24
+     - The mirror was drawn as one 645 um row with its units side by side, so no output shared a centroid
+       with the reference, and every device of the three blocks sat in its own ring (aspect 15:1, 4.7:1
+       and 4.3:1). A linear threshold gradient, which no mismatch run shows, set each output's ratio by
+       its distance from the reference.
+     - serious
+     - Matched devices are split into equal parts in common-centroid arrays inside one shared ring with
+       dummies at the row ends: the mirror's NMOS units in two rows about the reference and its PMOS
+       units interdigitated, the amplifier's pair and load ABBA as a PMOS row over an NMOS row, the
+       comparator's pair AABBBBAA, its gain pair ABBA and its loads as halves about one centroid. The
+       halves of the mirror's bias units fell below the 7 um width bin of the nfet models, so those units
+       went from L = 10 to 11.5 um.
+     - ``make gradient`` at 10 mV/mm: IUP moves by 1.2185% of IREF with the 52b050d arrangement and by
+       0.0020% now, the amplifier's offset by 0.058 and 0.002 mV, the comparator's by 0.024 and 0.005 mV
+       (block-run record). Bounding boxes: bias_mirror 172.5 x 97.9 um (1.76:1), integrator_amp 59.2 x
+       32.2 um (1.84:1), comparator 54.6 x 61.0 um (1.12:1). Own rows: mirror outputs within 0.74% of
+       2 uA (ss_cold), amplifier gain at least 61.5 dB, SIGNOFF PASS each
+   * - 25
+     - The drawn comparator took 8.4 to 8.7 ns a threshold against 5.8 ns on its schematic and the 6 ns
+       budget, because its fast nets ran along a 184 um row.
+     - serious
+     - Compact floorplan: the pair and the side-by-side load resistors above, the later stages as a PMOS
+       row over an NMOS row with one short riser per fast net. Three attempts are recorded in the
+       attempt record for the comparator's delay; the best is kept and its own row is tightened from 9 to
+       7.5 ns. The 6 ns budget is not met and is listed as open.
+     - ``signoff run signoff/comparator.toml``: 7.40, 6.99 and 7.42 ns at tt, ss_cold and ff_hot (4.87 ns
+       on the schematic at tt). Sign-off run: 5 pF period 3.0650 us at tt (25 ns inside 3.09 us), drift
+       36.9 ppm/C (23.1 ppm/C inside 60)
+   * - 26
+     - The conversion and linearity decks reach their operating point only through ngspice's transient
+       fallback, and no run compared the running circuit's bias nodes with the sizing run's presets.
+     - minor
+     - Both decks print each block's mean supply current over the first full period and IREF, NCAS,
+       PCAS, VNULL and VMID at its end. At ss_cold they are compared with the presets; at tt and ff_hot
+       they are recorded.
+     - Bias table in the block-run record. At ss_cold every node is within 3 mV of its preset (NCAS
+       1.0026 V against 1.00 V is the largest), so no node floats or settles wrongly
+   * - 27
+     - The sensor pins are far from symmetric, and the datasheet gave the sensitivity only with both pins
+       loaded alike.
+     - minor
+     - The linearity bench runs 5 pF with 10 pF more on CSN alone and on CSP alone, and both shifts are
+       recorded. The datasheet's application note gives the cost of each pin.
+     - Sign-off run: 10 pF on CSN moves the 5 pF period by +1.52, +1.45 and +1.53% at tt, ss_cold and
+       ff_hot; on CSP by +0.042, +0.031 and +0.057%
+   * - 28
+     - The jitter stretch row cannot be met at the specified current and swing, because the sources'
+       current noise alone is about four times the 50 ppm row.
+     - minor (stretch row)
+     - The datasheet states the bound sqrt(S_I / 2 tau) / (I sqrt 2). The decision noise is the design's
+       own part and stays a goal; no change is required.
+     - Model bench in the sign-off run: 733 ppm at tt, of which the sources give 199 ppm and the decision
+       705 ppm (the quadrature rest). The decision noise is 352 uV rms, 330 uV of it from the integrator's
+       output and 124 uV from the comparator. Over the corners 620 to 871 ppm, sources 194 to 202 ppm
+   * - 32
+     - CSP is AOUT, so capacitance there costs phase margin rather than period; about 1 pF above the
+       fixture's 0.5 pF already threatened 55 deg.
+     - serious
+     - The stability bench sweeps the capacitance from CSP to VSS (0.5 to 10 pF, the fixture's 0.5 pF
+       included) with AOUT at 0.3, 0.6 and 0.9 V and prints the largest value that keeps 55 and 60 deg.
+     - Sign-off run, with the 10 pF sensor (the worse of 2 and 10 pF): 1.76, 2.67 and 1.22 pF keep
+       55 deg at tt, ss_cold and ff_hot; 1.14, 1.87 and 0.71 pF keep 60 deg
+   * - 34
+     - ``make converter`` failed on a fresh clone because the drawn blocks' GDS was not built.
+     - serious
+     - Every make target that simulates depends on ``layout``; pytest checks with ``make -n -B`` that each
+       draws every drawn block before its first simulation.
+     - ``make converter`` on a fresh clone with an empty HOME: CONVERTER_RESULT

@@ -150,6 +150,19 @@ def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
         assert CSP_PF[k - 1] <= largest <= CSP_PF[k]
 
 
+def test_loop_under_the_margin_at_the_pin_keeps_its_phase_margin_rows(tmp_path, monkeypatch, capsys):
+    for level in STABILITY_CASES:
+        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 5e6, 400e6)
+        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_csp_cases(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability()
+    printed = printed_figures(capsys)
+    assert printed["phase_margin_deg"] < 55
+    assert "csp_largest_pf_for_55_deg" not in printed
+    assert "csp_largest_pf_for_60_deg" not in printed
+
+
 def test_largest_capacitance_interpolates_and_refuses_out_of_range():
     assert largest_capacitance([1, 2, 3], [70, 60, 50], 55) == pytest.approx(2.5)
     with pytest.raises(ValueError):

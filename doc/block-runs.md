@@ -69,3 +69,62 @@ stability bench gives at least 60.5 deg at ff_hot with 10 pF.
 `make threshold-check`. The whole converter at 5 pF and ss_cold. VTH just before AOUT reaches 0.85 V on its
 way up is 0.8989 V at each of the three upper crossings, so the 0.9 V path of the selector has settled.
 AOUT peaks at 0.908 V and falls to 0.291 V.
+
+## Matching under a linear gradient
+
+`make gradient`, on commit 001b2b7. Every drawn transistor of the mirror, the amplifier and the comparator
+gets a DC source in series with its gate of 10 mV/mm times its distance from the block's centre (positive
+for nfets, negative for pfets, so the threshold magnitude of both rises with x or y). The source's position
+is the drawn part's own, read from the positions file that each layout script writes, and a schematic
+device drawn as several parts is split into them. Each direction runs at +g and -g, and half the
+difference is printed, so that the square-law term and the systematic offset drop out. The arrangement of
+commit 52b050d is redrawn from that commit's layout scripts. The mirror's outputs are in % of IREF with
+every output at 0.6 V, the amplifier's offset is that of a unity-gain follower at 0.6 V, and the
+comparator's is its trip point against 0.9 V and 0.3 V. All runs are at tt.
+
+| Block, figure | 52b050d, along x | 52b050d, along y | Now, along x | Now, along y |
+|---|---|---|---|---|
+| bias_mirror, IUP (%) | -1.2185 | -0.0002 | -0.0020 | 0.0000 |
+| bias_mirror, IDN (%) | +0.4390 | 0.0000 | 0.0000 | 0.0000 |
+| bias_mirror, IB_AMP (%) | +0.8155 | +0.0350 | +0.0002 | 0.0000 |
+| bias_mirror, IB_CMP (%) | -0.8350 | +0.0350 | -0.0003 | 0.0000 |
+| integrator_amp, offset (mV) | -0.0584 | +0.0003 | -0.0021 | -0.0004 |
+| comparator, offset at 0.9 V (mV) | +0.0210 | +0.0009 | -0.0050 | +0.0010 |
+| comparator, offset at 0.3 V (mV) | +0.0237 | 0.0000 | -0.0050 | +0.0010 |
+
+In the one-row mirror of 52b050d each output's error was set by the distance of its unit from the
+reference along the row, up to 1.2% of IUP at this gradient. In the common-centroid arrays every output
+shares the reference's centroid, and the largest figure left is 0.002% of IREF. The amplifier's pair and
+load arrays cut its gradient offset by a factor of 28. The comparator's input pair was ABBA in 52b050d too.
+Its gain pair and loads, which stood side by side there, are now common-centroid arrays, and its offset
+under the gradient fell from 0.02 to 0.005 mV. No run splits that figure between the arrays. The gradient is put on transistor gates only, so the load resistors' arrangement
+does not enter these figures.
+
+## Bias at the end of the first period
+
+The conversion and linearity decks start from a transient, because their operating point converges only
+through ngspice's fallback. Both print each block's supply current, averaged over the first full period,
+and the bias nodes at its end. The figures below are from the conversion bench at 5 pF on commit 001b2b7:
+tt from the sign-off run, ss_cold and ff_hot from `signoff sim signoff/capfreq.toml conversion --corner
+CORNER --samples 0`. The linearity bench's 2 and 10 pF runs in the sign-off run agree with them within
+0.5 mV and 0.2 uA. The presets are the sizing run's potentials, which hold at ss_cold only, so only that
+column is compared.
+
+| Node or block | Preset, ss_cold | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| IREF (V) | 0.73 | 0.7306 | 0.6883 | 0.6530 |
+| NCAS (V) | 1.00 | 1.0026 | 0.9921 | 0.9766 |
+| PCAS (V) | 0.60 | 0.5994 | 0.9108 | 1.2142 |
+| VNULL (V) | 0.05 | 0.0496 | 0.1684 | 0.2929 |
+| VMID (V) | 0.60 | 0.5992 | 0.5991 | 0.5989 |
+| bias_mirror, from VDD (uA) | | 8.03 | 8.05 | 8.06 |
+| integrator_amp, from VDD (uA) | | 63.7 | 63.8 | 66.0 |
+| comparator, from VDD (uA) | | 56.0 | 59.2 | 62.2 |
+| threshold_ladder, from VREF (uA) | | 9.09 | 9.98 | 11.24 |
+| steering, from VDD (uA) | | 1.00 | 1.00 | 1.00 |
+| cap_mux, from VDD (uA) | | 0.000004 | 0.000004 | 0.00003 |
+
+At ss_cold every node is within 3 mV of its preset, so none floats or settles on a wrong branch. At tt and
+ff_hot PCAS hangs below the higher VDD by the PMOS cascode's gate drive, which shrinks at the fast
+corner, and VNULL follows the replica of the second stage's gate. The ladder's current follows the
+res_high_po corner.
