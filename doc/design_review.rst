@@ -250,10 +250,11 @@ The drawn core
 --------------
 
 These cases come from a reading of the drawn blocks of commit 52b050d: their layout scripts, GDS and
-waveforms. Their runs are on commit 001b2b7, where all five of integrator_amp, comparator, bias_mirror,
-threshold_ladder and steering are drawn and extracted. "The sign-off run" in this table is
-``signoff run signoff/capfreq.toml`` on that commit, and each block's own run is
-``signoff run signoff/BLOCK.toml`` on it.
+waveforms. Their runs are on the circuits of commit 001b2b7, where all five of integrator_amp,
+comparator, bias_mirror, threshold_ladder and steering are drawn and extracted. "The sign-off run" in this
+table is ``signoff run signoff/capfreq.toml`` on commit 481154e, which changed only the converter's
+configuration and the stability bench's reading of the CSP sweep, and each block's own run is
+``signoff run signoff/BLOCK.toml`` on commit 001b2b7.
 
 .. list-table::
    :header-rows: 1
@@ -331,4 +332,5 @@ threshold_ladder and steering are drawn and extracted. "The sign-off run" in thi
      - serious
      - Every make target that simulates depends on ``layout``; pytest checks with ``make -n -B`` that each
        draws every drawn block before its first simulation.
-     - ``make converter`` on a fresh clone with an empty HOME: CONVERTER_RESULT
+     - ``make converter`` on a fresh clone of commit 481154e with an empty HOME draws the five blocks,
+       then prints 3.0650 us and 237.8 uW at tt, in 57 s

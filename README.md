@@ -18,45 +18,56 @@ Python model predicts the period from the blocks' own runs.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capfreq.toml` on commit b9c10e5, whose circuits are those
-of commit 05e9f66. The integrator amplifier, the comparator and the bias mirror are drawn, and every row
-simulates their capacitance extraction ("extracted" below). The ladder, steering and mux stay schematic
-with estimated wire loads, as do the top level's wires. The datasheet (doc/datasheet.md) has the pins,
-min, typical and max over the corners, the model's parameters, the production window and the plots.
+Every figure below comes from `signoff run signoff/capfreq.toml` on commit 481154e. The integrator
+amplifier, the comparator, the bias mirror, the threshold ladder and the steering are drawn, and every row
+simulates their capacitance extraction ("extracted" below). The mux stays schematic, as do the top level's
+wires with their estimated loads. The datasheet (doc/datasheet.md) has the pins, min, typical and max over
+the corners, the model's parameters, the production window and the plots.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Period at 5 pF | 2.91 to 3.09 us | 3.0706 us, extracted, 19 ns inside the limit | tt |
-| Supply power at 5 pF | at most 300 uW | 237 uW, extracted | tt |
-| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.24%, extracted (goal 0.4%) | tt |
-| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.0099% FS at tt, 0.013 at ss_cold, 0.017 at ff_hot, extracted | every corner |
-| Period change from 1.62 to 1.98 V | at most 0.3% | 0.15%, extracted | tt |
-| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 38.3 ppm/C on the extracted core, 21.7 ppm/C inside the limit | tt |
-| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 60.5 deg (least, ff_hot, 10 pF), extracted; gain margin 18.3 dB | every corner |
-| Start-up to the first period within 1% | at most 20 us | 17.3 us (least margin, ss_cold), extracted | every corner |
-| Model period at 5 pF against the transistors | at most 0.5% | 0.005% at tt, 0.035% at ss_cold, 0.009% at ff_hot (goal 0.1%) | every corner |
-| Production count against 16 periods of the same waveform | at most 1 count | 0.13, 0.43 and 0.04 counts; 491, 550 and 435 counts, pass high | every corner |
+| Period at 5 pF | 2.91 to 3.09 us | 3.0650 us, extracted, 25 ns inside the limit | tt |
+| Supply power at 5 pF | at most 300 uW | 238 uW, extracted | tt |
+| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.29%, extracted (goal 0.4%) | tt |
+| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.017% FS at tt, 0.022 at ss_cold, 0.014 at ff_hot, extracted | every corner |
+| Period change from 1.62 to 1.98 V | at most 0.3% | 0.21%, extracted | tt |
+| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 36.9 ppm/C on the extracted core, 23.1 ppm/C inside the limit | tt |
+| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 62.2 deg (least, ff_hot, 10 pF), extracted; gain margin 19.6 dB | every corner |
+| Start-up to the first period within 1% | at most 20 us | 17.8 us (least margin, ss_cold), extracted | every corner |
+| Model period at 5 pF against the transistors | at most 0.5% | at most 0.021% (ss_cold) over the corners (goal 0.1%) | every corner |
+| Production count against 16 periods of the same waveform | at most 1 count | 0.18 to 0.24 counts, pass high | every corner |
 | Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 61 checks, 0 unknown outputs | Icarus |
 | Test logic flow, sky130hd, 5% derate | no violation, no negative slack | 0 violations; setup 76.7 and hold 0.38 ns slow, setup 79.2 and hold 0.20 ns fast | slow and fast Liberty |
-| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 603 to 844 ppm, model: not met (model bench on commit 4f623ff) | every corner |
-| Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.010 to 0.013% FS, model | every corner |
+| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 620 to 871 ppm, model: not met | every corner |
+| Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.011 to 0.022% FS, model | every corner |
 
-Every locked row is met, so signoff/pending is empty and each configuration in signoff/ ends SIGNOFF PASS
-in CI. The jitter stretch row is not met. The estimate is dominated by the
+Every locked row is met. The jitter stretch row is not met. The estimate is dominated by the
 integrator's output noise that the comparator sees up to its own bandwidth, and the current sources' noise
-alone (195 to 203 ppm) is four times the row, so it stays printed as unmet. The sensitivity of the
-nonlinearity to the sensor's pins is 0.065 to 0.072% FS with 2 pF from each pin to VSS and 0.010 to 0.031%
-FS with 1 kOhm in series with the sensor, from the same run.
+alone (194 to 202 ppm) is four times the row, which the datasheet shows from its equation, so it stays
+printed as unmet. The sensitivity of the nonlinearity to the sensor's pins is 0.070 to 0.077% FS with 2 pF
+from each pin to VSS and 0.017 to 0.022% FS with 1 kOhm in series with the sensor, from the same run.
+
+The two margins that the comparator's delay sets are those of the 5 pF period at tt (3.0650 us, 25 ns
+inside 3.09 us) and of the drift (36.9 ppm/C, 23.1 ppm/C inside 60). The one-sided pin loads of the same
+run: 10 pF from CSN to VSS moves the 5 pF period by +1.45 to +1.53% over the corners, the same on CSP by
++0.03 to +0.06%, but CSP is the integrator's output, where 1.22 pF in all (the fixture's 0.5 pF included)
+already takes the least phase margin to 55 deg at ff_hot with a 10 pF sensor (see the datasheet's
+application note).
 
 The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS on
-commit d015e48, whose layout scripts are unchanged), with DRC in KLayout's deck and Magic's rules, LVS by
-netgen and a row of their own:
+commit 001b2b7, whose circuits and layout scripts are those of 481154e), with DRC in KLayout's deck and
+Magic's rules, LVS by netgen and a row of their own:
 
-| Block | Area | Own row, drawn and extracted |
-|---|---|---|
-| bias_mirror | 27,473 um2 | IUP, IDN, IB_AMP and IB_CMP within 0.54% of 2 uA at every corner (limit 1%) |
-| integrator_amp | 2,499 um2 | open-loop gain in the integrator's loop at least 61.7 dB (limit 60 dB) |
-| comparator | 7,940 um2 | 8.4 to 8.7 ns a threshold on the 0.4 V/us ramp (limit 9 ns) |
+| Block | Width x height (um) | Aspect | Area (um2) | Own row, drawn and extracted |
+|---|---|---|---|---|
+| bias_mirror | 172.5 x 97.9 | 1.76 | 16,886 | IUP, IDN, IB_AMP and IB_CMP within 0.74% of 2 uA at every corner (limit 1%) |
+| integrator_amp | 59.2 x 32.2 | 1.84 | 1,906 | open-loop gain in the integrator's loop at least 61.5 dB (limit 60 dB) |
+| comparator | 54.6 x 61.0 | 1.12 | 3,326 | 6.99 to 7.42 ns a threshold on the 0.4 V/us ramp (limit 7.5 ns) |
+| threshold_ladder | 88.2 x 76.6 | 1.15 | 6,753 | HIGH, VMID and LOW within 0.040% of 3/4, 1/2 and 1/4 of VREF, loaded and switching (limit 0.1%) |
+| steering | 35.9 x 17.7 | 2.03 | 635 | current into IFORCE within 0.0009% of IUP and of IDN in each state (limit 0.5%) |
+
+The comparator misses its 6 ns budget by 1.4 ns at tt after three recorded attempts (doc/attempts/), and
+signoff/pending lists it.
 
 The test logic takes 3,706 um2 of sky130_fd_sc_hd cells in a 10,039 um2 die (flow bench, same run).
 
@@ -67,8 +78,8 @@ The test logic takes 3,706 um2 of sky130_fd_sc_hd cells in a 10,039 um2 die (flo
 | bias_mirror | yes | yes | yes | clean | match | yes | yes | currents | | |
 | integrator_amp | yes | yes | yes | clean | match | yes | yes | A0, wu, Cp | | |
 | comparator | yes | yes | yes | clean | match | yes | yes | offsets, delays | | |
-| threshold_ladder | yes | yes | no | | | | | taps | | |
-| steering | yes | yes | no | | | | | currents, delays | | |
+| threshold_ladder | yes | yes | yes | clean | match | yes | yes | taps | | |
+| steering | yes | yes | yes | clean | match | yes | yes | currents, delays | | |
 | cap_mux | yes | yes | no | | | | | Cp | | |
 | capfreq (top level) | yes | yes | no | | | | | whole period | | |
 | capfreq_test (test logic) | | Icarus, d_cosim | | | | | | | yes | sky130hd, routed |
@@ -91,7 +102,7 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make converter` | runs the whole converter at 5 pF at the typical corner and prints its period and supply power |
-| `make layout` | draws the three core blocks from layout/ into build/layout/ (GDS) |
+| `make layout` | draws the five drawn blocks from layout/ into build/layout/ (GDS) |
 | `make test` | runs pytest, draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make size` | sweeps every device width at 1.62 V, ss, -40 C and writes the table in doc/sizing.md |
 | `make block-runs` | the comparator ramp, bias mirror, amplifier loop and threshold runs of the block-run record |
@@ -100,6 +111,7 @@ On a fresh machine, from the project's root:
 | `make trapezoidal`, `make resolution` | trapezoidal integration beside Gear, and the period figures against a half-step rerun |
 | `make loop-step` | the integrator loop's settling after each reversal of the current into the sensor |
 | `make plots` | reruns the benches behind the datasheet's plots and renders the drawn layouts into doc/plots/ |
+| `make gradient` | the mirror's outputs and the pairs' offsets under a linear threshold gradient, for the arrangement of commit 52b050d and the present one |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. The targets after `make test`
 run outside CI, and their results are recorded in doc/.
@@ -116,8 +128,8 @@ the oscillator never chatters. The period is
 
 with dV = 0.6 V, t_up and t_dn the comparator's delays at each threshold and beta wu the integrator loop's
 crossover. The delay terms do not depend on C, so they fall into the offset of the best-fit line. At tt, with
-the drawn comparator, they add about 65 ns to the 3.0 us period: 40 ns of delay and 25 ns of loop lag, by
-the model bench.
+the drawn comparator, they add about 59 ns to the 3.0 us period: 34 ns of delay and 25 ns of loop lag, by
+the model bench in the sign-off run.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -146,15 +158,25 @@ unreasonable, the potentials or the topology were moved, never the sizing corner
 
 ## Layout
 
-integrator_amp, comparator and bias_mirror are drawn by one short Magic script each in layout/, which place
-the kit's own device generators in a single row, each device in its own guard ring, and wire them with
-straight metal: every terminal climbs a metal3 strap into a channel above the row, where each net has one
-metal4 track (layout/wiring.tcl holds the placing and wiring procedures that the three scripts share). The
-input pairs of the amplifier and the comparator are split into halves placed ABBA, the comparator's load
-resistors sit at either end of its pair, and the mirror's units lie between dummies with the reference in
-the middle. The amplifier's nulling gate and Miller capacitor sit beside its second stage. In the
-comparator every device hangs from the top of the row and the fastest nets take the lowest tracks, which
-keeps their wiring short. `make layout` writes the GDS to build/, which is never committed. Each block has a
+integrator_amp, comparator, bias_mirror, threshold_ladder and steering are drawn by one short Magic script
+each in layout/. A script reads as the block's floorplan: it places the kit's own device generators row by
+row and wires them with straight metal, every terminal climbing a metal3 strap to a metal4 track in a
+channel. layout/wiring.tcl holds the placing and strapping procedures that the scripts share, among them
+the array procedures that put matched parts side by side inside one shared guard ring with a dummy at
+each end.
+
+Matched devices are split into equal parts in common-centroid arrays. The mirror's six NMOS units lie in
+two rows with the reference unit's parts at the centre and each output's parts placed symmetrically about
+it, and its three PMOS units are interdigitated between dummies. The amplifier is a PMOS row over an NMOS
+row, its input pair ABBA over its load pair ABBA, with the nulling gate and the Miller capacitor beside
+the second stage. The comparator's input pair is AABBBBAA between dummies, its load resistors sit side
+by side between dummy resistors, its gain pair is ABBA and its diode and cross loads are halves about one
+centroid. The later stages stand as a PMOS row over an NMOS row, with one short riser per fast net.
+The ladder's eight units lie in string order in one row between two dummy units (the kit's resistor
+generator draws no dummies itself), so a linear gradient cancels in the 0.3 to 0.9 V difference, and its
+selector's switches sit at the VTH port. The steering's source and sink paths are mirrored about IFORCE.
+No block is more than 2.1 times as long as it is high. `make layout` writes the GDS to build/, which is
+never committed, and a positions file of every drawn part, which `make gradient` reads. Each block has a
 configuration of kind analog in signoff/ with DRC, LVS and extraction, and its layout key in the
 converter's configuration, so every row simulates the extraction.
 
@@ -180,8 +202,10 @@ that runs its own decks or tools in the run folder.
 | logic, reset | logic_bench, logic_reset | capfreq/logic_bench.py: the self-checking bench and the reset test in Icarus |
 | flow | route_violations and the four slacks | flow/run.py: the stock ORFS flow on sky130hd, then the routing violations and the slacks by corner |
 
-The linearity bench also runs the sensor with 2 pF on each pin and with 1 kOhm in series, and the
-transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity. The
+The linearity bench also runs the sensor with 2 pF on each pin, with 1 kOhm in series, and at 5 pF with
+10 pF more on CSN alone and on CSP alone, and the stability bench sweeps the capacitance on CSP for the
+largest value that keeps 55 and 60 deg. The conversion and linearity benches print each block's supply
+current and the bias nodes at the end of the first period. The transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity. The
 mismatch-split and loop-step decks and the block-run decks run only from the make targets.
 
 ## Model
@@ -211,8 +235,9 @@ run folder and reads its reports.
 
 ## Open items
 
-signoff/pending is empty: every locked row is met and every part of the specification is built. The
-jitter stretch row is printed as unmet (603 to 844 ppm against 50, an estimate). Not built: the
+Every locked row is met and every part of the specification is built. signoff/pending lists the
+comparator's delay, 7.40 ns a threshold at tt against the plan's budget of 6 ns, with its three attempts
+in doc/attempts/. The jitter stretch row is printed as unmet (620 to 871 ppm against 50, an estimate). Not built: the
 differential sensor input with a second reference branch, which the specification names as later work.
 The design review table, with the run or test that covers each case, the failure notes, the block-run
 record, the crossing record and the datasheet are in doc/.
