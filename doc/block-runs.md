@@ -2,8 +2,9 @@
 
 These runs sit outside CI. Each is a make target that calls `signoff sim` on a bench of the converter's
 configuration, so every figure below comes from ngspice at the named corner, with integrator_amp,
-comparator and bias_mirror drawn and extracted and the other blocks schematic. The figures were made by
-`make block-runs` on the circuits of commit 05e9f66.
+comparator, bias_mirror, threshold_ladder and steering drawn and extracted and cap_mux schematic. The
+figures of the first four sections were made by `make block-runs` on commit a2a1aa8, whose circuits are
+those of commit 001b2b7.
 
 ## Comparator on a ramp
 
@@ -13,17 +14,17 @@ runs from the threshold crossing to OUT at VDD/2.
 
 | Corner | t_up at 0.2 / 0.4 / 1 V/us (ns) | t_dn at 0.2 / 0.4 / 1 V/us (ns) | Mean at 0.4 V/us (ns) | Offset at 0.9 V (mV) |
 |---|---|---|---|---|
-| tt, -40 C | 8.84 / 8.27 / 7.66 | 8.69 / 7.70 / 6.61 | 7.99 | -0.015 |
-| tt, 27 C | 9.77 / 9.08 / 8.23 | 9.38 / 8.36 / 7.15 | 8.72 | 0.015 |
-| tt, 85 C | 10.48 / 9.66 / 8.73 | 9.60 / 8.68 / 7.48 | 9.17 | 0.066 |
-| ss_cold | 9.02 / 8.48 / 7.87 | 9.50 / 8.38 / 7.24 | 8.43 | -0.075 |
-| ff_hot | 11.54 / 9.94 / 8.72 | 7.53 / 7.53 / 6.85 | 8.73 | 0.375 |
+| tt, -40 C | 7.58 / 7.10 / 6.73 | 7.34 / 6.55 / 5.81 | 6.82 | -0.015 |
+| tt, 27 C | 8.15 / 7.66 / 7.03 | 8.01 / 7.13 / 6.16 | 7.40 | -0.005 |
+| tt, 85 C | 8.52 / 8.00 / 7.31 | 8.29 / 7.44 / 6.41 | 7.72 | 0.015 |
+| ss_cold | 7.70 / 7.14 / 6.77 | 7.59 / 6.82 / 6.15 | 6.98 | -0.005 |
+| ff_hot | 8.16 / 7.66 / 7.13 | 7.93 / 7.17 / 6.17 | 7.41 | 0.016 |
 
-At ff_hot the offset of about 0.4 mV shows in the delays (0.4 mV is 1 ns on a 0.4 V/us ramp) and cancels
-in t_up + t_dn. Every ramp switched OUT exactly once. The schematic of the same circuit, which carries no
-wire loads since the block was drawn, gives 5.06 and 4.68 ns at tt on 0.4 V/us
-(`signoff sim signoff/capfreq.toml comparator_ramp --corner tt --schematic`). The difference is the
-drawn block's wiring on its fast nodes (see the failure notes).
+The one-row comparator took 8.72 ns at tt on 0.4 V/us, and 8.43 and 8.73 ns at ss_cold and ff_hot, in
+the same runs on commit 05e9f66. The schematic of the present circuit, which carries no wire loads since the block
+was drawn, gives 4.87 ns at tt (`signoff sim signoff/comparator.toml comparator_ramp --corner tt
+--schematic`). The rest is the drawn block's wiring and the split of its loads into halves (see the
+failure notes and the attempt record for the comparator's delay). The plan's budget is 6 ns.
 
 ## Bias mirror at real loads
 
@@ -33,15 +34,16 @@ low-Vt PMOS diode, IREF from the bench source.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | IUP, IDN (uA) | 1.9940, 1.9931 | 1.9930, 1.9927 | 1.9957, 1.9935 |
-| IB_AMP, IB_CMP (uA) | 2.0028 | 1.9924 | 2.0109 |
-| Output resistance, IUP / IDN (MOhm) | 819 / 2273 | 522 / 2622 | 1071 / 1527 |
+| IB_AMP, IB_CMP (uA) | 1.9952 | 1.9852 | 2.0031 |
+| Output resistance, IUP / IDN (MOhm) | 810 / 2270 | 517 / 2619 | 1056 / 1526 |
 | Cascode Vds, NMOS XMNC1 to XMNC5 (V) | 0.38 0.29 0.84 0.91 0.91 | 0.46 0.32 0.52 0.57 0.57 | 0.32 0.26 1.15 1.24 1.24 |
 | Cascode Vds, PMOS XMPC1 / XMPC2 (V) | 0.41 / 0.95 | 0.63 / 0.81 | 0.21 / 1.09 |
-| IREF pin (V) | 0.688 | 0.730 | 0.653 |
-| Supply current (uA) | 12.06 | 12.03 | 12.09 |
+| IREF pin (V) | 0.688 | 0.731 | 0.653 |
+| Supply current (uA) | 12.04 | 12.01 | 12.07 |
 
 The outputs that set the period sit about 0.35% under 2 uA, since the bench's 100 MOhm shunt takes that
-share of IREF. The same bench ramps the supply and reads the currents again at 35 to 40 us. They match the
+share of IREF. IB_AMP and IB_CMP come from the L = 11.5 um bias units, which track the L = 15 um units
+of IUP and IDN within 0.4% (0.39% low at ss_cold). The same bench ramps the supply and reads the currents again at 35 to 40 us. They match the
 operating point.
 
 ## Integrator loop with ideal feedback
@@ -54,21 +56,21 @@ over AOUT at 0.3, 0.6 and 0.9 V is given.
 
 | Corner | Feedback | Phase margin (deg) | Crossover (MHz) | DC gain, least (dB) | Supply (uA) |
 |---|---|---|---|---|---|
-| tt | 2 pF | 69.1 | 15.3 | 66.0 | 64.4 |
-| tt | 10 pF | 56.8 | 21.3 | 66.0 | 64.4 |
-| ss_cold | 2 pF | 74.1 | 16.3 | 68.2 | 64.5 |
-| ss_cold | 10 pF | 63.3 | 23.1 | 68.2 | 64.5 |
-| ff_hot | 2 pF | 65.6 | 15.2 | 61.7 | 66.4 |
-| ff_hot | 10 pF | 52.5 | 20.9 | 61.7 | 66.4 |
+| tt | 2 pF | 70.1 | 15.3 | 65.7 | 64.4 |
+| tt | 10 pF | 58.2 | 21.4 | 65.7 | 64.4 |
+| ss_cold | 2 pF | 75.1 | 16.3 | 67.7 | 64.5 |
+| ss_cold | 10 pF | 64.7 | 23.3 | 67.7 | 64.5 |
+| ff_hot | 2 pF | 66.7 | 15.3 | 61.5 | 66.4 |
+| ff_hot | 10 pF | 53.9 | 21.1 | 61.5 | 66.4 |
 
 Its loads and break differ from the converter's, so its margins are not the loop's. The converter's own
-stability bench gives at least 60.5 deg at ff_hot with 10 pF.
+stability bench gives at least 62.2 deg at ff_hot with 10 pF.
 
 ## Threshold at the upper crossing
 
 `make threshold-check`. The whole converter at 5 pF and ss_cold. VTH just before AOUT reaches 0.85 V on its
-way up is 0.8989 V at each of the three upper crossings, so the 0.9 V path of the selector has settled.
-AOUT peaks at 0.908 V and falls to 0.291 V.
+way up is 0.8988 V at each of the three upper crossings, so the 0.9 V path of the selector has settled.
+AOUT peaks at 0.907 V and falls to 0.292 V.
 
 ## Matching under a linear gradient
 
