@@ -18,7 +18,7 @@ BIAS_NODES = ["iref", "ncas", "pcas", "vnull", "vmid"]
 BLOCK_SUPPLIES = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering", "cap_mux"]
 BIAS_CASES = ["2p", "10p"]
 
-# extra capacitance from CSP to VSS in the stability bench (pF), beside the fixture's 0.5 pF
+# total capacitance from CSP to VSS in the stability bench (pF), the fixture's own 0.5 pF first
 CSP_PF = [0.5, 1, 1.5, 2, 3, 4, 6, 10]
 CSP_LEVELS = ["0.3", "0.6", "0.9"]
 CSP_MARGINS = [55, 60]

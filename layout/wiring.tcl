@@ -257,6 +257,17 @@ proc row::mim {name w l topnet bottomnet} {
     set cursor [expr {$right + $gap}]
 }
 
+# A net's metal4 track from low to high at y, labelled as a port when the net is one of ports
+proc row::track {net low high y ports} {
+    row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
+    set port [lsearch -exact $ports $net]
+    if {$port >= 0} {
+        box [row::grid $low] [row::grid [expr {$y - 0.2}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.2}]]
+        label $net c metal4
+        port make [expr {$port + 1}]
+    }
+}
+
 # One metal4 track a net above the row, metal3 straps up from every terminal, ports labelled.
 proc row::finish {ports} {
     variable terminals
@@ -289,13 +300,7 @@ proc row::finish {ports} {
         }
         # a net with one terminal still needs the least metal4 area
         set high [expr {max($high, $low + 1.0)}]
-        row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
-        set port [lsearch -exact $ports $net]
-        if {$port >= 0} {
-            box [row::grid $low] [row::grid [expr {$y - 0.2}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.2}]]
-            label $net c metal4
-            port make [expr {$port + 1}]
-        }
+        row::track $net $low $high $y $ports
         incr index
     }
 }
@@ -570,13 +575,7 @@ proc row::channel {split ports} {
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
             if {$b - $a < 0.7} {row::rect metal3 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]}
         }
-        row::rect metal4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
-        set port [lsearch -exact $ports $net]
-        if {$port >= 0} {
-            box [row::grid $low] [row::grid [expr {$y - 0.2}]] [row::grid [expr {$low + 0.4}]] [row::grid [expr {$y + 0.2}]]
-            label $net c metal4
-            port make [expr {$port + 1}]
-        }
+        row::track $net $low $high $y $ports
     }
     return $level
 }

@@ -133,14 +133,19 @@ def write_csp_cases(folder):
             np.savetxt(folder / f"stability_csp_{picofarads:g}p_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
 
 
-def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
+def stability_with_csp_cases(folder, monkeypatch, capsys, second_pole):
+    """Runs the stability post on plain loops with the given second pole and the CSP cases beside them."""
     for level in STABILITY_CASES:
-        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 120e6, 400e6)
-        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
-    write_csp_cases(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second_pole, 400e6)
+        np.savetxt(folder / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_csp_cases(folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     stability()
-    printed = printed_figures(capsys)
+    return printed_figures(capsys)
+
+
+def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
+    printed = stability_with_csp_cases(tmp_path, monkeypatch, capsys, 120e6)
     least = [printed["phase_margin_deg"]] + [printed[f"csp_{c:g}p_phase_margin_deg".replace(".", "p")] for c in CSP_PF[1:]]
     assert all(later < earlier for earlier, later in zip(least, least[1:]))
     for wanted in (55, 60):
@@ -151,13 +156,7 @@ def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
 
 
 def test_loop_under_the_margin_at_the_pin_keeps_its_phase_margin_rows(tmp_path, monkeypatch, capsys):
-    for level in STABILITY_CASES:
-        frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, 5e6, 400e6)
-        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
-    write_csp_cases(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    stability()
-    printed = printed_figures(capsys)
+    printed = stability_with_csp_cases(tmp_path, monkeypatch, capsys, 5e6)
     assert printed["phase_margin_deg"] < 55
     assert "csp_largest_pf_for_55_deg" not in printed
     assert "csp_largest_pf_for_60_deg" not in printed

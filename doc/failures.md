@@ -240,6 +240,24 @@ from one time step to the next, the mark of trapezoidal integration ringing on t
 configuration now sets Gear integration for every bench, and the same run gives 2.48 and 6.11 us with clean
 edges.
 
+**Goals on bench figures.** The one-sided pin shifts and the CSP bounds were first [[goal]] entries on
+the benches' own figures, and the sign-off run ended in an error on the goals check, because signoff
+records only the rows' figures. They are now rows without a bound, each with a goal on the row.
+
+**CSP sweep hid the planted plate fault.** The stability post stopped with an error when the phase margin
+was already under 55 deg at the fixture's 0.5 pF on CSP, which is exactly what the planted fault with
+2.5 pF on AOUT does. The phase-margin rows then had no value, so the fault was reported as not caught. A
+loop under the margin at the pin now leaves only the CSP figure out, and the phase-margin row fails as
+it should (47.7 deg at tt with 10 pF).
+
+**Fault patch against an old top level.** The patch that moves the amplifier's bias onto IB_CMP no longer
+applied once the top level fed each block through its own supply sense source. It was remade against
+the present top level with the same one-line change.
+
+**One-sided cases by a string test.** The first one-sided pin cases chose the loaded pin by a string
+comparison in the linearity deck's control block, and that run failed. Each case is now written out in
+turn.
+
 ## Model
 
 **Amplifier's bandwidth read against INN alone.** The first amplifier run took the open-loop gain as
