@@ -2,7 +2,7 @@ Conversion at 5 pF: period and supply power
 .include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 
 * start inside the thresholds on the falling ramp, with the plates at the virtual ground
 .ic v(csp)=0.6 v(csn)=0.6 v(xdut.inn)=0.6 v(osc)={vdd}

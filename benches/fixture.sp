@@ -1,5 +1,5 @@
 * Bench sources around the converter, whose instance XDUT each deck places
-.param csensor=5p ramp=0 tramp=5u refsel=0
+.param csensor=5p csensorb=5p ramp=0 tramp=5u refsel=0 bsel=0
 
 * supplies, ramping from zero over tramp where ramp=1
 VDD vdd 0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
@@ -20,9 +20,15 @@ CSENSE csn csp {csensor}
 CPINN csn vss 0.5p
 CPINP csp vss 0.5p
 
-* production select, held through 1 kOhm
+* sensor B, fitted in every bench and floating unless BSEL selects it
+CSENSEB csnb csp {csensorb}
+CPINNB csnb vss 0.5p
+
+* branch selects, held through 1 kOhm
 VREFSEL refselsrc 0 PWL(0 {refsel*vdd*(1-ramp)} {tramp} {refsel*vdd})
 RREFSEL refselsrc refsel 1k
+VBSEL bselsrc 0 PWL(0 {bsel*vdd*(1-ramp)} {tramp} {bsel*vdd})
+RBSEL bselsrc bsel 1k
 
 
 * OSC load, a kit inverter with the devices of sky130_fd_sc_hd__inv_1

@@ -2,7 +2,7 @@ Linearity: periods at 2, 4, 6, 8 and 10 pF
 .include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 
 * Series-resistance case: the sensor moves into this branch, 1 kOhm in series with its plate.
 * The branch holds 1 aF for every other run.

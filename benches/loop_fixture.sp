@@ -1,7 +1,13 @@
 * Integrator loop around the converter's blocks, open between INN (the mux side) and AMPINN (the
 * amplifier's gate) for the deck to close or break. VSTEP in series with the amplifier's INP carries
 * the closed-loop step.
-.param cfb=5p level=0.6 refsel=0 stepv=0 cpinp=0.5p
+.param cfb=5p level=0.6 stepv=0 cpinp=0.5p cpinnb=0.5p branch=0 floating=10p
+
+* branch: 0 sensor A, 1 sensor B, 2 R1, 3 R2. The selected sensor is cfb and an unselected one
+* floats at the largest sensor, which loads AOUT most.
+.param refsel={branch >= 2} bsel={branch == 1 || branch == 3}
+.param selected={cfb}
+.param csensora={branch == 0 ? selected : floating} csensorb={branch == 1 ? selected : floating}
 
 * bench sources as in the converter's fixture
 VDD vdd 0 {vdd}
@@ -20,8 +26,9 @@ VSTEP ampinp vmid dc 0 pulse(0 {stepv} 1u 1n 1n 10u 20u)
 XCMP vdd vss aout vth ibcmp cmpout cmpoutb comparator
 XLADDER vref vss ch chb vth vmid threshold_ladder
 XSTEER vdd vss iup idn iforce ch chb steering
-XMUX vdd vss iforce inn csn aout refsel cap_mux
+XMUX vdd vss iforce inn csn csnb aout refsel bsel cap_mux
 VREFSEL refsel 0 {refsel*vdd}
+VBSEL bsel 0 {bsel*vdd}
 VCH chsrc 0 {level > 0.45 ? vdd : 0}
 RCH chsrc ch 1k
 VCHB chbsrc 0 {level > 0.45 ? 0 : vdd}
@@ -36,7 +43,9 @@ Cw_iforce iforce vss 10f
 Cw_vth vth vss 10f
 Cw_vmid vmid vss 10f
 
-* sensor as the feedback capacitor, 0.5 pF from each pin
-CSENSE csn aout {cfb}
+* the two sensors, 0.5 pF from each pin unless swept
+CSENSE csn aout {csensora}
 CPINN csn vss 0.5p
+CSENSEB csnb aout {csensorb}
+CPINNB csnb vss {cpinnb}
 CPINP aout vss {cpinp}

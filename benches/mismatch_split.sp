@@ -21,18 +21,18 @@ X1 VREF VSS SEL SELB VTH VMID threshold_ladder
 .subckt split_steering VDD VSS IUP IDN IFORCE CH CHB mismatch_factor=0
 X1 VDD VSS IUP IDN IFORCE CH CHB steering
 .ends
-.subckt split_cap_mux VDD VSS IFORCE INN CSN AOUT REFSEL mismatch_factor=0
-X1 VDD VSS IFORCE INN CSN AOUT REFSEL cap_mux
+.subckt split_cap_mux VDD VSS IFORCE INN CSN CSNB AOUT REFSEL BSEL mismatch_factor=0
+X1 VDD VSS IFORCE INN CSN CSNB AOUT REFSEL BSEL cap_mux
 .ends
 
 * the converter's top level with the wrappers in place of its blocks
-.subckt capfreq_split VDD VSS VREF IREF CSN CSP REFSEL OSC
+.subckt capfreq_split VDD VSS VREF IREF CSN CSNB CSP REFSEL BSEL OSC
 XBIAS VDD VSS IREF IUP IDN IB_AMP IB_CMP split_bias_mirror mismatch_factor={split == 1}
 XAMP VDD VSS VMID INN CSP IB_AMP split_integrator_amp mismatch_factor={split == 2}
 XCMP VDD VSS CSP VTH IB_CMP OSC OUTB split_comparator mismatch_factor={split == 3}
 XLADDER VREF VSS OSC OUTB VTH VMID split_threshold_ladder mismatch_factor={split == 4}
 XSTEER VDD VSS IUP IDN IFORCE OSC OUTB split_steering mismatch_factor={split == 5}
-XMUX VDD VSS IFORCE INN CSN CSP REFSEL split_cap_mux mismatch_factor={split == 6}
+XMUX VDD VSS IFORCE INN CSN CSNB CSP REFSEL BSEL split_cap_mux mismatch_factor={split == 6}
 Cw_aout CSP VSS 20f
 Cw_inn INN VSS 10f
 Cw_iforce IFORCE VSS 10f
@@ -45,7 +45,7 @@ Cw_outb OUTB VSS 15f
 .ends
 
 .include fixture.sp
-XDUT vdd vss vref iref csn csp refsel osc capfreq_split
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq_split
 
 .ic v(csp)=0.6 v(csn)=0.6 v(xdut.inn)=0.6 v(osc)={vdd}
 

@@ -2,7 +2,7 @@ Production test: the converter on its on-chip reference, with the test logic in 
 .include sources.spice
 .include top.spice
 .include window.spice
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 
 * the on-chip reference selected, a 10 pF sensor fitted, supplies ramping from zero
 .param csensor=10p ramp=1 refsel=1

@@ -2,7 +2,7 @@ Start-up at 5 pF from the supply ramp
 .include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 .param ramp=1
 
 .control

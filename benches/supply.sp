@@ -2,7 +2,7 @@ Supply sensitivity at 5 pF: period at 1.62 V and at 1.98 V
 .include ../cells/capfreq_blocks.spice
 .include ../cells/capfreq.spice
 .include fixture.sp
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 
 .ic v(csp)=0.6 v(csn)=0.6 v(xdut.inn)=0.6 v(osc)={vdd}
 

@@ -11,17 +11,21 @@ LINEARITY_PF = [2, 4, 6, 8, 10]
 DRIFT_TEMPS = [-40, 0, 27, 55, 85]
 SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 SETTLED_WITHIN = 0.01
-STABILITY_CASES = ["0.3", "0.6", "0.9", "reference"]
+# stability cases: each branch selected (0 sensor A, 1 sensor B, 2 R1, 3 R2) at each AOUT level
+BRANCHES = {"0": "a", "1": "b", "2": "r1", "3": "r2"}
+LEVELS = ["0.3", "0.6", "0.9"]
+STABILITY_CASES = [f"{branch}_{level}" for branch in BRANCHES for level in LEVELS]
 
 # the bias nodes and block supplies that the conversion and linearity decks write, in their order
 BIAS_NODES = ["iref", "ncas", "pcas", "vnull", "vmid"]
 BLOCK_SUPPLIES = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering", "cap_mux"]
 BIAS_CASES = ["2p", "10p"]
 
-# total capacitance from CSP to VSS in the stability bench (pF), the fixture's own 0.5 pF first
-CSP_PF = [0.5, 1, 1.5, 2, 3, 4, 6, 10]
-CSP_LEVELS = ["0.3", "0.6", "0.9"]
-CSP_MARGINS = [55, 60]
+# Total capacitance from a pin to VSS in the stability bench's sweeps (pF), the fixture's own 0.5 pF
+# first: CSP, and the pin of the unselected sensor B
+PIN_PF = [0.5, 1, 1.5, 2, 3, 4, 6, 10]
+PIN_SWEEPS = ["csp", "pinb"]
+PIN_MARGINS = [55, 60]
 
 
 def nonlinearity_pct(capacitance, period):
@@ -180,13 +184,14 @@ def startup():
 
 def stability():
     margins, gains = [], []
-    for level in STABILITY_CASES:
-        frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{level}.txt"), columns=2)
+    for case in STABILITY_CASES:
+        frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{case}.txt"), columns=2)
         crossover, margin = phase_margin(frequency, gain_db, phase_deg)
         inversion, gain = gain_margin(frequency, gain_db, phase_deg)
         margins.append(margin)
         gains.append(gain)
-        name = level.replace(".", "p")
+        branch, level = case.split("_")
+        name = f"{BRANCHES[branch]}_{level.replace('.', 'p')}"
         figure(f"phase_margin_{name}_deg", margin)
         figure(f"gain_margin_{name}_db", gain)
         figure(f"crossover_{name}_mhz", crossover / 1e6)
@@ -194,22 +199,31 @@ def stability():
         figure(f"loop_gain_{name}_db", gain_db[0])
     figure("phase_margin_deg", min(margins))
     figure("gain_margin_db", min(gains))
-    worst = [margins[STABILITY_CASES.index(level)] for level in CSP_LEVELS]
-    least = [min(worst)]
-    for picofarads in CSP_PF[1:]:
+    sensor_a = min(margins[STABILITY_CASES.index(f"0_{level}")] for level in LEVELS)
+    for sweep in PIN_SWEEPS:
+        pin_sweep(sweep, sensor_a)
+
+
+def pin_sweep(sweep, first):
+    """Least margin over the levels at each capacitance of one pin sweep, and the largest for 55 and 60 deg.
+
+    first is the least margin with the fixture's own pin, from the branch cases.
+    """
+    least = [first]
+    for picofarads in PIN_PF[1:]:
         found = []
-        for level in CSP_LEVELS:
-            frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_csp_{picofarads:g}p_{level}.txt"), columns=2)
+        for level in LEVELS:
+            frequency, gain_db, phase_deg = load(os.path.join(run_dir(), f"stability_{sweep}_{picofarads:g}p_{level}.txt"), columns=2)
             found.append(phase_margin(frequency, gain_db, phase_deg)[1])
         least.append(min(found))
-        figure(f"csp_{picofarads:g}p_phase_margin_deg".replace(".", "p"), least[-1])
+        figure(f"{sweep}_{picofarads:g}p_phase_margin_deg".replace(".", "p"), least[-1])
     # A loop already under the margin at the fixture's own pin gives no figure, and its row then has no
     # value, while the phase-margin rows above still stand.
-    for margin in CSP_MARGINS:
+    for margin in PIN_MARGINS:
         try:
-            figure(f"csp_largest_pf_for_{margin}_deg", largest_capacitance(CSP_PF, least, margin))
+            figure(f"{sweep}_largest_pf_for_{margin}_deg", largest_capacitance(PIN_PF, least, margin))
         except ValueError as error:
-            print(f"no csp_largest_pf_for_{margin}_deg: {error}", file=sys.stderr)
+            print(f"no {sweep}_largest_pf_for_{margin}_deg: {error}", file=sys.stderr)
 
 
 def largest_capacitance(capacitance, margin, wanted):

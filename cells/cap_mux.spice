@@ -1,34 +1,92 @@
-* Sensor and on-chip reference mux, switched on the virtual-ground side
-.subckt cap_mux VDD VSS IFORCE INN CSN AOUT REFSEL
+* Four-branch mux of sensors and on-chip references, switched on the virtual-ground side
+.subckt cap_mux VDD VSS IFORCE INN CSN CSNB AOUT REFSEL BSEL
 
-* 5 pF reference, four 1.25 pF units, top plates on AOUT
-XC1 AOUT REFPLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XC2 AOUT REFPLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XC3 AOUT REFPLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XC4 AOUT REFPLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-* estimated bottom-plate parasitic, 4% of 5 pF
-Cp_refplate REFPLATE VSS 200f
+* references, six 1.25 pF units in one array, top plates on AOUT: four for R1 (5 pF), two for R2 (2.5 pF)
+XC1 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XC2 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XC3 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XC4 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XC5 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XC6 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+* estimated bottom-plate parasitics, 4% of each reference
+Cp_r1plate R1PLATE VSS 200f
+Cp_r2plate R2PLATE VSS 100f
 
-* reference selected while REFSEL is high
+* R1 selected while REFSEL is high and BSEL low
 * passes 0.6 V, 2 kOhm
-XF1 IFORCE REFSEL REFPLATE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
+XF1 IFORCE ON_R1 R1PLATE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
 * passes 0.6 V, 1 kOhm
-XN1 REFPLATE REFSEL INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
+XN1 R1PLATE ON_R1 INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
-* sensor selected while REFSEL is low
+* sensor A selected while REFSEL and BSEL are low
 * passes 0.6 V, 2 kOhm
-XF2 IFORCE REFSELB CSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
+XF2 IFORCE ON_A CSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
 * passes 0.6 V, 1 kOhm
-XN2 CSN REFSELB INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
+XN2 CSN ON_A INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
-* REFSEL inverter
+* sensor B selected while REFSEL is low and BSEL high
+* passes 0.6 V, 2 kOhm
+XF3 IFORCE ON_B CSNB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
+* passes 0.6 V, 1 kOhm
+XN3 CSNB ON_B INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
+
+* R2 selected while REFSEL and BSEL are high
+* passes 0.6 V, 2 kOhm
+XF4 IFORCE ON_R2 R2PLATE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
+* passes 0.6 V, 1 kOhm
+XN4 R2PLATE ON_R2 INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
+
+* select inverters
 * d 0.81 g 1.62 s 0 b 0, 200 uA
-XI1 REFSELB REFSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+XIRN REFSELB REFSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
 * d 0.81 g 0 s 1.62 b 1.62, 200 uA
-XI2 REFSELB REFSEL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.12 ad=0.61 as=0.61 pd=4.82 ps=4.82
+XIRP REFSELB REFSEL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.12 ad=0.61 as=0.61 pd=4.82 ps=4.82
+* d 0.81 g 1.62 s 0 b 0, 200 uA
+XIBN BSELB BSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 0.81 g 0 s 1.62 b 1.62, 200 uA
+XIBP BSELB BSEL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.12 ad=0.61 as=0.61 pd=4.82 ps=4.82
+
+* branch decoder, one NOR gate a branch
+* ON_A = not (REFSEL or BSEL)
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGAN1 ON_A REFSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGAN2 ON_A BSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 1.215 g 0 s 1.62 b 1.62, 200 uA
+XGAP1 STACK_A REFSEL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.02 ad=0.88 as=0.88 pd=6.62 ps=6.62
+* d 0.81 g 0 s 1.215 b 1.62, 200 uA
+XGAP2 ON_A BSEL STACK_A VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.1 ad=1.77 as=1.77 pd=12.78 ps=12.78
+* ON_B = not (REFSEL or BSELB)
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGBN1 ON_B REFSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGBN2 ON_B BSELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 1.215 g 0 s 1.62 b 1.62, 200 uA
+XGBP1 STACK_B REFSEL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.02 ad=0.88 as=0.88 pd=6.62 ps=6.62
+* d 0.81 g 0 s 1.215 b 1.62, 200 uA
+XGBP2 ON_B BSELB STACK_B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.1 ad=1.77 as=1.77 pd=12.78 ps=12.78
+* ON_R1 = not (REFSELB or BSEL)
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGR1N1 ON_R1 REFSELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGR1N2 ON_R1 BSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 1.215 g 0 s 1.62 b 1.62, 200 uA
+XGR1P1 STACK_R1 REFSELB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.02 ad=0.88 as=0.88 pd=6.62 ps=6.62
+* d 0.81 g 0 s 1.215 b 1.62, 200 uA
+XGR1P2 ON_R1 BSEL STACK_R1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.1 ad=1.77 as=1.77 pd=12.78 ps=12.78
+* ON_R2 = not (REFSELB or BSELB)
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGR2N1 ON_R2 REFSELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 0.81 g 1.62 s 0 b 0, 200 uA alone
+XGR2N2 ON_R2 BSELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19 pd=1.92 ps=1.92
+* d 1.215 g 0 s 1.62 b 1.62, 200 uA
+XGR2P1 STACK_R2 REFSELB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.02 ad=0.88 as=0.88 pd=6.62 ps=6.62
+* d 0.81 g 0 s 1.215 b 1.62, 200 uA
+XGR2P2 ON_R2 BSELB STACK_R2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.1 ad=1.77 as=1.77 pd=12.78 ps=12.78
 
 * estimated wire loads
-Cw_iforce IFORCE VSS 5f
-Cw_inn INN VSS 5f
+Cw_iforce IFORCE VSS 8f
+Cw_inn INN VSS 8f
 Cw_refselb REFSELB VSS 3f
+Cw_bselb BSELB VSS 3f
 .ends cap_mux

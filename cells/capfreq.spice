@@ -1,12 +1,12 @@
 * Capacitance-to-period converter, top level: the wiring of the leaf blocks in capfreq_blocks.spice
 
-.subckt capfreq VDD VSS VREF IREF CSN CSP REFSEL OSC
+.subckt capfreq VDD VSS VREF IREF CSN CSNB CSP REFSEL BSEL OSC
 XBIAS VDD_BIAS VSS IREF IUP IDN IB_AMP IB_CMP bias_mirror
 XAMP VDD_AMP VSS VMID INN CSP IB_AMP integrator_amp
 XCMP VDD_CMP VSS CSP VTH IB_CMP OSC OUTB comparator
 XLADDER VREF_LADDER VSS OSC OUTB VTH VMID threshold_ladder
 XSTEER VDD_STEER VSS IUP IDN IFORCE OSC OUTB steering
-XMUX VDD_MUX VSS IFORCE INN CSN CSP REFSEL cap_mux
+XMUX VDD_MUX VSS IFORCE INN CSN CSNB CSP REFSEL BSEL cap_mux
 
 * each block's supply through its own sense source, so that benches read its current
 VIDD_BIAS VDD VDD_BIAS 0

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from capfreq.period import WaveformError
-from capfreq.post import (BIAS_NODES, BLOCK_SUPPLIES, CSP_LEVELS, CSP_PF, STABILITY_CASES, conversion,
+from capfreq.post import (BIAS_NODES, BLOCK_SUPPLIES, BRANCHES, LEVELS, PIN_PF, PIN_SWEEPS, STABILITY_CASES, conversion,
                           drift_ppm_per_c, gain_margin, largest_capacitance, linearity, main, nonlinearity_pct,
                           phase_margin, stability, startup_time)
 
@@ -105,61 +105,78 @@ def test_gain_margin_needs_a_phase_inversion():
         gain_margin(frequency, gain_db, phase_deg)
 
 
-@pytest.mark.parametrize("worst", [0, 3])
+def case_name(case):
+    branch, level = case.split("_")
+    return f"{BRANCHES[branch]}_{level.replace('.', 'p')}"
+
+
+@pytest.mark.parametrize("worst", [0, 4, 11])
 def test_stability_prints_the_least_margin(tmp_path, monkeypatch, capsys, worst):
-    for index, level in enumerate(STABILITY_CASES):
+    for index, case in enumerate(STABILITY_CASES):
         second = 25e6 if index == worst else 60e6
         third = 200e6 if index == worst else 400e6
         frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, third)
-        np.savetxt(tmp_path / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
-    write_csp_cases(tmp_path)
+        np.savetxt(tmp_path / f"stability_{case}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_pin_cases(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    margins = [float(printed[f"phase_margin_{level.replace('.', 'p')}_deg"]) for level in STABILITY_CASES]
+    margins = [float(printed[f"phase_margin_{case_name(case)}_deg"]) for case in STABILITY_CASES]
     assert float(printed["phase_margin_deg"]) == pytest.approx(min(margins))
     assert min(margins) == pytest.approx(margins[worst])
-    gains = [float(printed[f"gain_margin_{level.replace('.', 'p')}_db"]) for level in STABILITY_CASES]
+    gains = [float(printed[f"gain_margin_{case_name(case)}_db"]) for case in STABILITY_CASES]
     assert float(printed["gain_margin_db"]) == pytest.approx(min(gains))
     assert min(gains) == pytest.approx(gains[worst])
 
 
-def write_csp_cases(folder):
-    """Loops whose second pole falls as the CSP capacitance grows, the 0.9 V level the worst."""
-    for picofarads in CSP_PF[1:]:
-        for level in CSP_LEVELS:
-            second = 60e6 / picofarads * (0.8 if level == "0.9" else 1.0)
-            frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, 400e6)
-            np.savetxt(folder / f"stability_csp_{picofarads:g}p_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+def write_pin_cases(folder, fall=(1.0, 1.0)):
+    """Loops whose second pole falls as a pin's capacitance grows, the 0.9 V level the worst.
+
+    fall scales the second pole of each sweep, so the two sweeps can differ."""
+    for sweep, scale in zip(PIN_SWEEPS, fall):
+        for picofarads in PIN_PF[1:]:
+            for level in LEVELS:
+                second = scale * 60e6 / picofarads * (0.8 if level == "0.9" else 1.0)
+                frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second, 400e6)
+                np.savetxt(folder / f"stability_{sweep}_{picofarads:g}p_{level}.txt",
+                           np.column_stack([frequency, gain_db, phase_deg]))
 
 
-def stability_with_csp_cases(folder, monkeypatch, capsys, second_pole):
-    """Runs the stability post on plain loops with the given second pole and the CSP cases beside them."""
-    for level in STABILITY_CASES:
+def stability_with_pin_cases(folder, monkeypatch, capsys, second_pole, fall=(1.0, 1.0)):
+    """Runs the stability post on plain loops with the given second pole and the pin sweeps beside them."""
+    for case in STABILITY_CASES:
         frequency, gain_db, phase_deg, _ = two_pole_loop(1e4, 1e3, second_pole, 400e6)
-        np.savetxt(folder / f"stability_{level}.txt", np.column_stack([frequency, gain_db, phase_deg]))
-    write_csp_cases(folder)
+        np.savetxt(folder / f"stability_{case}.txt", np.column_stack([frequency, gain_db, phase_deg]))
+    write_pin_cases(folder, fall)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     stability()
     return printed_figures(capsys)
 
 
-def test_csp_cases_give_the_largest_capacitance(tmp_path, monkeypatch, capsys):
-    printed = stability_with_csp_cases(tmp_path, monkeypatch, capsys, 120e6)
-    least = [printed["phase_margin_deg"]] + [printed[f"csp_{c:g}p_phase_margin_deg".replace(".", "p")] for c in CSP_PF[1:]]
-    assert all(later < earlier for earlier, later in zip(least, least[1:]))
-    for wanted in (55, 60):
-        largest = printed[f"csp_largest_pf_for_{wanted}_deg"]
-        assert largest == pytest.approx(largest_capacitance(CSP_PF, least, wanted))
-        k = next(index for index, margin in enumerate(least) if margin < wanted)
-        assert CSP_PF[k - 1] <= largest <= CSP_PF[k]
+@pytest.mark.parametrize("fall", [(1.0, 0.5), (0.5, 1.0)])
+def test_pin_sweeps_give_the_largest_capacitance(tmp_path, monkeypatch, capsys, fall):
+    printed = stability_with_pin_cases(tmp_path, monkeypatch, capsys, 120e6, fall)
+    for sweep in PIN_SWEEPS:
+        least = [printed["phase_margin_deg"]] + [printed[f"{sweep}_{c:g}p_phase_margin_deg".replace(".", "p")]
+                                                 for c in PIN_PF[1:]]
+        assert all(later < earlier for earlier, later in zip(least, least[1:]))
+        for wanted in (55, 60):
+            largest = printed[f"{sweep}_largest_pf_for_{wanted}_deg"]
+            assert largest == pytest.approx(largest_capacitance(PIN_PF, least, wanted), rel=1e-5)
+            k = next(index for index, margin in enumerate(least) if margin < wanted)
+            assert PIN_PF[k - 1] <= largest <= PIN_PF[k]
+    # the sweep whose pole falls faster gives the smaller capacitance
+    smaller = PIN_SWEEPS[fall.index(0.5)]
+    larger = PIN_SWEEPS[fall.index(1.0)]
+    assert printed[f"{smaller}_largest_pf_for_55_deg"] < printed[f"{larger}_largest_pf_for_55_deg"]
 
 
 def test_loop_under_the_margin_at_the_pin_keeps_its_phase_margin_rows(tmp_path, monkeypatch, capsys):
-    printed = stability_with_csp_cases(tmp_path, monkeypatch, capsys, 5e6)
+    printed = stability_with_pin_cases(tmp_path, monkeypatch, capsys, 5e6)
     assert printed["phase_margin_deg"] < 55
-    assert "csp_largest_pf_for_55_deg" not in printed
-    assert "csp_largest_pf_for_60_deg" not in printed
+    for sweep in PIN_SWEEPS:
+        assert f"{sweep}_largest_pf_for_55_deg" not in printed
+        assert f"{sweep}_largest_pf_for_60_deg" not in printed
 
 
 def test_largest_capacitance_interpolates_and_refuses_out_of_range():

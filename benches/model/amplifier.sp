@@ -20,7 +20,11 @@ XAMP vdd 0 vmid ampinn aout ibamp integrator_amp
 CSENSE aout csn {capacitance}
 CPINN csn 0 0.5p
 CPINP aout 0 0.5p
-XMUX vdd 0 iforce inn csn aout 0 cap_mux
+
+* sensor B fitted and floating, as in the fixture
+CSENSEB aout csnb 5p
+CPINNB csnb 0 0.5p
+XMUX vdd 0 iforce inn csn csnb aout 0 0 cap_mux
 IUPSRC vdd iup 2u
 IDNSRC idn 0 2u
 XSTEER vdd 0 iup idn iforce vdd 0 steering

@@ -1,7 +1,7 @@
 Model: the whole converter at 5 pF
 .include sources.spice
 .include top.spice
-XDUT vdd vss vref iref csn csp refsel osc capfreq
+XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 
 * start inside the thresholds on the falling ramp, with the plates at the virtual ground
 .ic v(csp)=0.6 v(csn)=0.6 v(xdut.inn)=0.6 v(osc)={vdd}
