@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bias_mirror integrator_amp comparator steering threshold_ladder
+DRAWN := bias_mirror integrator_amp comparator steering threshold_ladder cap_mux
 
 CROSSINGS := crossings/capfreq_crossings.toml
 CROSSING_CORNERS := ss_hv_cold ss_lv_hot ss_hv_hot ff_lv_hot ff_lv_cold ff_hv_cold tt_lv_cold tt_hv_hot \
@@ -13,7 +13,7 @@ CROSSING_CORNERS := ss_hv_cold ss_lv_hot ss_hv_hot ff_lv_hot ff_lv_cold ff_hv_co
 CROSSING_BENCHES := conversion linearity stability startup
 
 .PHONY: converter test pytest layout plots signoff size block-runs comparator-ramp mirror-check amp-loop threshold-check \
-  crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-split trapezoidal resolution loop-step gradient clean
+  crossings $(CROSSING_BENCHES:%=crossings-%) mismatch-split trapezoidal resolution loop-step differential-pins gradient clean
 
 # the converter at typical, printing the 5 pF period
 converter: layout
@@ -96,6 +96,10 @@ resolution: layout
 # the closed loop's settling after each reversal of the current into INN
 loop-step: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) loop_step --corner $$corner --samples 0 --at csensor=2e-12,1e-11 || exit 1; done
+
+# the differential reading with 2 pF from each sensor pin to VSS, a sensitivity
+differential-pins: layout
+	$(SIM) differential --corner tt --samples 0 --at cpin=2e-12
 
 # the matched blocks under a linear threshold gradient, 52b050d's arrangement against the present one
 gradient: layout

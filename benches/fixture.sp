@@ -1,5 +1,5 @@
 * Bench sources around the converter, whose instance XDUT each deck places
-.param csensor=5p csensorb=5p ramp=0 tramp=5u refsel=0 bsel=0
+.param csensor=5p csensorb=5p ramp=0 tramp=5u refsel=0 bsel=0 cpin=0.5p
 
 * supplies, ramping from zero over tramp where ramp=1
 VDD vdd 0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
@@ -15,14 +15,14 @@ IREFSRC vss iref {iref}
 RIREF iref vss 100meg
 CIREF iref vss 1p
 
-* sensor, ideal, 0.5 pF from each pin
+* sensor, ideal, 0.5 pF from each pin unless cpin is set
 CSENSE csn csp {csensor}
-CPINN csn vss 0.5p
-CPINP csp vss 0.5p
+CPINN csn vss {cpin}
+CPINP csp vss {cpin}
 
 * sensor B, fitted in every bench and floating unless BSEL selects it
 CSENSEB csnb csp {csensorb}
-CPINNB csnb vss 0.5p
+CPINNB csnb vss {cpin}
 
 * branch selects, held through 1 kOhm
 VREFSEL refselsrc 0 PWL(0 {refsel*vdd*(1-ramp)} {tramp} {refsel*vdd})

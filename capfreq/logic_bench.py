@@ -17,6 +17,10 @@ BENCHES = {
 SENSOR = 5e-12
 
 
+class LogError(ValueError):
+    """A run log that does not give the bench's figures."""
+
+
 def run(command, folder, log):
     with open(folder / log, "w") as output:
         result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -24,6 +28,24 @@ def run(command, folder, log):
     if result.returncode:
         raise SystemExit(f"{command[0]} exited {result.returncode}:\n{text[-2000:]}")
     return text
+
+
+def read_figures(text, figure, counted):
+    """The bench's figure and, where counted, its check count, each from exactly one line of the log.
+
+    A bench that stops early prints neither, and a log whose misses do not add up to the failures
+    has lost a line, so both fail here.
+    """
+    found = {}
+    for name in [figure] + (["checks"] if counted else []):
+        values = re.findall(rf"^{name} = (\d+)$", text, re.M)
+        if len(values) != 1:
+            raise LogError(f"the bench printed {len(values)} lines of {name}")
+        found[name] = int(values[0])
+    misses = [line for line in text.splitlines() if line.startswith("miss:")]
+    if counted and len(misses) != found[figure]:
+        raise LogError(f"the bench printed {len(misses)} misses and {figure} = {found[figure]}")
+    return found, misses
 
 
 def main(argv):
@@ -41,13 +63,14 @@ def main(argv):
     run(compile_command + [str(RTL), str(bench)], folder, "compile.log")
     text = run(["vvp", "-n", f"{top}.vvp"], folder, "run.log")
 
-    for line in text.splitlines():
-        if line.startswith("miss:"):
-            print(line)
-    found = re.findall(rf"^{figure} = (\d+)$", text, re.M)
-    if len(found) != 1:
-        raise SystemExit(f"{bench.name} printed {len(found)} lines of {figure}; see {folder / 'run.log'}")
-    print(f"{figure} = {found[0]}")
+    try:
+        found, misses = read_figures(text, figure, counted=argv[0] == "logic")
+    except LogError as error:
+        raise SystemExit(f"{bench.name}: {error}; see {folder / 'run.log'}") from None
+    for line in misses:
+        print(line)
+    for name, value in found.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ Every deck loads the netlist that signoff gives the command ($SIGNOFF_NETLIST, e
 included) and, for the converter, the top level's wiring alone, so no block is defined twice.
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -20,6 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SENSOR = 5e-12
 LINEARITY_PF = [2, 4, 6, 8, 10]
+# sensor pairs (C_A, C_B) in pF for the differential reading, and the lengths of a reading in periods
+DIFFERENTIAL_PF = [(5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5), (8, 2)]
+READING_PERIODS = [16, 4096]
+PRODUCTION = ROOT / "benches" / "production.sp"
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:", re.I)
 
@@ -89,8 +95,24 @@ def write_top(folder):
                                       f".include {ROOT / 'benches' / 'fixture.sp'}\n")
 
 
+def mux_runs(folder):
+    """Cp and the feedback capacitance of each branch, and Cp of the sensors with 2 pF pins, in farads.
+
+    The deck numbers the branches in the order of model.BRANCHES.
+    """
+    names = [f"{kind}_pf_{index}" for index in range(len(model.BRANCHES)) for kind in ("ground", "feedback")]
+    names += ["ground_2pf_pins_pf_0", "ground_2pf_pins_pf_1"]
+    plates = simulate(folder, DECKS / "plates.sp", names)
+
+    def branches(kind, count=len(model.BRANCHES)):
+        return {model.BRANCHES[index]: plates[f"{kind}_pf_{index}"] * 1e-12 for index in range(count)}
+
+    return branches("ground"), branches("feedback"), branches("ground_2pf_pins", 2)
+
+
 def block_runs(folder):
-    """Every parameter of the model at this corner, from its own block run."""
+    """Every parameter of the model at this corner from its own block run, with the feedback
+    capacitance of each branch and Cp of the sensors with 2 pF pins beside them."""
     write_sources(folder)
     write_top(folder)
 
@@ -104,7 +126,8 @@ def block_runs(folder):
     names = [f"delay_{side}_ns_{picofarads}" for picofarads in LINEARITY_PF for side in ("high", "low")]
     ramps = simulate(folder, DECKS / "ramps.sp", names)
     write_sources(folder)
-    amplifier = simulate(folder, DECKS / "amplifier.sp", ["gain", "unity_gain_rad", "parasitic"])
+    amplifier = simulate(folder, DECKS / "amplifier.sp", ["gain", "unity_gain_rad"])
+    plates, feedback, plates_2pf_pins = mux_runs(folder)
 
     slopes = {picofarads: current / (picofarads * 1e-12) for picofarads in LINEARITY_PF}
     blocks = model.Blocks(
@@ -112,10 +135,10 @@ def block_runs(folder):
         offset_high=thresholds["trip_high_v"] - thresholds["tap_high_v"],
         offset_low=thresholds["trip_low_v"] - thresholds["tap_low_v"],
         current_up=currents["current_up_a"], current_down=currents["current_down_a"],
-        gain=amplifier["gain"], unity_gain_rad=amplifier["unity_gain_rad"], parasitic=amplifier["parasitic"],
+        gain=amplifier["gain"], unity_gain_rad=amplifier["unity_gain_rad"], parasitic=plates,
         delay_high={slopes[p]: ramps[f"delay_high_ns_{p}"] * 1e-9 for p in LINEARITY_PF},
         delay_low={slopes[p]: ramps[f"delay_low_ns_{p}"] * 1e-9 for p in LINEARITY_PF})
-    return blocks
+    return blocks, feedback, plates_2pf_pins
 
 
 def decision_noise(folder, blocks, period):
@@ -145,9 +168,41 @@ def transistor_period(folder):
         raise BenchError(f"converter.sp: {error}") from error
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1)
+
+
+def bench_clock():
+    """Frequency of the production bench's clock, from the period of its pulse source VCLK."""
+    match = re.search(r"^VCLK\s.*?pulse\s*\(([^)]*)\)", PRODUCTION.read_text(), re.I | re.M)
+    if not match or len(match.group(1).split()) < 7:
+        raise BenchError(f"no pulse source VCLK with a period in {PRODUCTION}")
+    return 1 / spice_number(match.group(1).split()[6])
+
+
+def differential_errors(blocks, feedback):
+    """The model's D at each sensor pair, and its error against (C_A - C_B) / (C_A + C_B).
+
+    Each sensor carries its branch's capacitance to AOUT beyond the 5 pF sensor of the mux run, and
+    the references their capacitance from that run, so a corner's MIM and any mismatch of the
+    references' ratio enter as drawn.
+    """
+    readings = {}
+    for a_pf, b_pf in DIFFERENTIAL_PF:
+        sensor_a = a_pf * 1e-12 + feedback["a"] - SENSOR
+        sensor_b = b_pf * 1e-12 + feedback["b"] - SENSOR
+        d = model.predicted_differential(blocks, sensor_a, sensor_b, feedback["r1"], feedback["r2"])
+        readings[(a_pf, b_pf)] = d, d - (a_pf - b_pf) / (a_pf + b_pf)
+    return readings
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    blocks = block_runs(folder)
+    clock = bench_clock()
+    blocks, feedback, plates_2pf_pins = block_runs(folder)
     measured = transistor_period(folder)
     predicted = model.period(blocks, SENSOR)
 
@@ -159,6 +214,11 @@ def main():
     jitter = model.jitter_ppm(blocks, SENSOR, decision, (frequency, density_up, density_down))
     sources_only = model.jitter_ppm(blocks, SENSOR, 0.0, (frequency, density_up, density_down))
     t_up, t_dn = blocks.delays(SENSOR)
+    readings = differential_errors(blocks, feedback)
+    pins = dataclasses.replace(blocks, parasitic={**blocks.parasitic, **plates_2pf_pins})
+    readings_2pf_pins = differential_errors(pins, feedback)
+    noise = {periods: model.reading_noise_ppm(blocks, SENSOR, decision, (frequency, density_up, density_down), periods)
+             for periods in READING_PERIODS}
 
     figure("period_error_pct", abs(predicted - measured) / measured * 100)
     figure("transistor_period_us", measured * 1e6)
@@ -175,12 +235,33 @@ def main():
     figure("current_ua", blocks.current * 1e6)
     figure("gain_db", 20 * math.log10(blocks.gain))
     figure("unity_gain_mhz", blocks.unity_gain_rad / 2 / math.pi / 1e6)
-    figure("parasitic_pf", blocks.parasitic * 1e12)
+    figure("parasitic_pf", blocks.plate("a") * 1e12)
     figure("delay_high_ns", t_up * 1e9)
     figure("delay_low_ns", t_dn * 1e9)
     figure("charge_term_us", model.charge_term(blocks, SENSOR) * 1e6)
     figure("delay_term_ns", model.delay_term(blocks, SENSOR) * 1e9)
     figure("loop_term_ns", model.loop_term(blocks, SENSOR) * 1e9)
+
+    # mux branches
+    for branch in model.BRANCHES:
+        figure(f"plate_pf_{branch}", blocks.plate(branch) * 1e12)
+    for branch in plates_2pf_pins:
+        figure(f"plate_pf_{branch}_2pf_pins", plates_2pf_pins[branch] * 1e12)
+    figure("feedback_pf_r1", feedback["r1"] * 1e12)
+    figure("feedback_pf_r2", feedback["r2"] * 1e12)
+    figure("reference_ratio", feedback["r1"] / feedback["r2"])
+    figure("sensor_coupling_mismatch_ff", abs(feedback["a"] - feedback["b"]) * 1e15)
+
+    # differential reading; the zero is printed as a magnitude
+    figure("differential_d_2_8", readings[(2, 8)][0])
+    figure("differential_d_5_5", abs(readings[(5, 5)][0]))
+    figure("differential_error_max", max(abs(error) for _, error in readings.values()))
+    figure("differential_error_max_2pf_pins", max(abs(error) for _, error in readings_2pf_pins.values()))
+
+    print(f"Reading noise below is an estimate at 5 pF; count steps at the production clock of {clock / 1e6:.6g} MHz.")
+    for periods in READING_PERIODS:
+        figure(f"reading_noise_ppm_{periods}", noise[periods])
+        figure(f"count_step_ppm_{periods}", 1e6 / (periods * measured * clock))
 
 
 if __name__ == "__main__":

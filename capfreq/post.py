@@ -27,6 +27,11 @@ PIN_PF = [0.5, 1, 1.5, 2, 3, 4, 6, 10]
 PIN_SWEEPS = ["csp", "pinb"]
 PIN_MARGINS = [55, 60]
 
+# differential bench: sensor pairs (C_A, C_B) in pF, and the whole periods averaged a branch, because
+# each edge scatters by about 0.5 ns at the 0.5 ns step
+DIFFERENTIAL_PAIRS = [(5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5), (8, 2)]
+DIFFERENTIAL_PERIODS = 4
+
 
 def nonlinearity_pct(capacitance, period):
     """Largest deviation from the least-squares line, in % of the span T(max C) - T(min C)."""
@@ -135,12 +140,12 @@ def conversion():
     first_period_bias("5p")
 
 
-def settled_periods(files, vdd):
-    """Settled period of each waveform file, printed in us under its own name."""
+def settled_periods(files, vdd, count=2):
+    """Settled period of each waveform file, the mean of its last `count` periods, printed in us under its own name."""
     found = []
     for name, file in files:
         time, osc = load(os.path.join(run_dir(), file))
-        found.append(settled_period(time, osc, vdd / 2))
+        found.append(settled_period(time, osc, vdd / 2, count=count))
         figure(f"period_{name}_us", found[-1] * 1e6)
     return found
 
@@ -226,6 +231,105 @@ def pin_sweep(sweep, first):
             print(f"no {sweep}_largest_pf_for_{margin}_deg: {error}", file=sys.stderr)
 
 
+def offset(r1, r2):
+    """N0 = 2 R2 - R1: the count at zero capacitance, from the 5 pF and 2.5 pF references."""
+    return 2 * r2 - r1
+
+
+def differential_reading(a, b, r1, r2):
+    """D = (A - B) / (A + B - 2 N0), which reads (C_A - C_B) / (C_A + C_B)."""
+    n0 = offset(r1, r2)
+    if r1 <= n0 or a + b - 2 * n0 <= 0:
+        raise ValueError(f"counts A {a:.6g}, B {b:.6g}, R1 {r1:.6g}, R2 {r2:.6g} put the offset at or above a reading")
+    return (a - b) / (a + b - 2 * n0)
+
+
+def ratiometric_reading(a, r1, r2, reference_pf=5.0):
+    """C = 5 pF (A - N0) / (R1 - N0)."""
+    n0 = offset(r1, r2)
+    if r1 <= n0:
+        raise ValueError(f"R1 {r1:.6g} at or below the offset {n0:.6g}")
+    return reference_pf * (a - n0) / (r1 - n0)
+
+
+def differential():
+    vdd = corner_vdd()
+    r1, r2 = settled_periods([("r1", "differential_r1.txt"), ("r2", "differential_r2.txt")], vdd, DIFFERENTIAL_PERIODS)
+    figure("offset_us", offset(r1, r2) * 1e6)
+    errors = []
+    for capacitance_a, capacitance_b in DIFFERENTIAL_PAIRS:
+        name = f"{capacitance_a:g}_{capacitance_b:g}".replace(".", "p")
+        a, b = settled_periods([(f"a_{name}", f"differential_{capacitance_a:g}_0.txt"),
+                                (f"b_{name}", f"differential_{capacitance_a:g}_1.txt")], vdd, DIFFERENTIAL_PERIODS)
+        reading = differential_reading(a, b, r1, r2)
+        exact = (capacitance_a - capacitance_b) / (capacitance_a + capacitance_b)
+        figure(f"d_{name}", reading)
+        figure(f"d_error_{name}", reading - exact)
+        errors.append(abs(reading - exact))
+        if capacitance_a == capacitance_b:
+            figure("zero", abs(reading))
+    figure("error", max(errors))
+
+
+def ratiometric():
+    vdd = corner_vdd()
+    readings, sensor = [], []
+    for temp in DRIFT_TEMPS:
+        name = f"{temp}c".replace("-", "m")
+        a, r1, r2 = settled_periods([(f"{branch}_{name}", f"ratiometric_{temp}_{branch}.txt")
+                                     for branch in ["a", "r1", "r2"]], vdd, DIFFERENTIAL_PERIODS)
+        sensor.append(a)
+        readings.append(ratiometric_reading(a, r1, r2))
+        figure(f"reading_{name}_pf", readings[-1])
+    # a deck that lost its temperature gives equal periods and a drift of zero
+    if max(sensor) - min(sensor) < 1e-6 * min(sensor):
+        raise WaveformError("sensor A's period is the same at every temperature")
+    figure("raw_drift_ppm_per_c", drift_ppm_per_c(DRIFT_TEMPS, sensor))
+    # the kit's MIM has no temperature coefficient, so the reference's own drift is not in this figure
+    figure("drift_ppm_per_c", drift_ppm_per_c(DRIFT_TEMPS, readings))
+
+
+# a period counts as settled within this fraction of the last whole period before the next change
+SELECT_SETTLED_WITHIN = 5e-4
+
+
+def periods_to_settle(edges, change, end, within=SELECT_SETTLED_WITHIN):
+    """Periods from the one holding the select change to the last one outside `within` of the settled period.
+
+    The settled period is the last whole period before `end`. A period that holds the change counts as
+    the first, so a reading that discards two periods needs a figure of 2 or less.
+    """
+    edges = np.asarray(edges, dtype=float)
+    starts, stops = edges[:-1], edges[1:]
+    after = (stops > change) & (stops <= end)
+    if np.count_nonzero(after) < 3:
+        raise WaveformError(f"{np.count_nonzero(after)} periods between the change at {change:.4g} s and {end:.4g} s")
+    durations = (stops - starts)[after]
+    settled = durations[-1]
+    outside = np.nonzero(np.abs(durations / settled - 1) > within)[0]
+    if outside.size and outside[-1] >= durations.size - 2:
+        raise WaveformError("the period is still moving at the end of its segment")
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def select_change():
+    vdd = corner_vdd()
+    time, osc, bsel, refsel = load(os.path.join(run_dir(), "select_change.txt"), columns=3)
+    edges = crossings(time, osc, vdd / 2, rising=True)
+    changes = []
+    for name, select in [("bsel", bsel), ("refsel", refsel)]:
+        found = crossings(time, select, vdd / 2, rising=True)
+        if found.size != 1:
+            raise WaveformError(f"{name} rises {found.size} times, once expected")
+        changes.append(found[0])
+    ends = changes[1:] + [time[-1]]
+    counts = []
+    for name, change, end in zip(["bsel", "refsel"], changes, ends):
+        counts.append(periods_to_settle(edges, change, end))
+        figure(f"periods_to_settle_{name}", counts[-1])
+    figure("periods_to_settle", max(counts))
+
+
 def largest_capacitance(capacitance, margin, wanted):
     """Capacitance at which the least phase margin first falls to `wanted`, interpolated."""
     if margin[0] < wanted:
@@ -238,7 +342,8 @@ def largest_capacitance(capacitance, margin, wanted):
 
 
 STEPS = {"conversion": conversion, "linearity": linearity, "supply": supply, "drift": drift, "startup": startup,
-         "stability": stability}
+         "stability": stability, "differential": differential,
+         "ratiometric": ratiometric, "select_change": select_change}
 
 
 def main(argv):

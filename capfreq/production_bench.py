@@ -17,7 +17,7 @@ TYPICAL_WITHIN = 0.03
 
 # the datasheet's window for the on-chip reference, from the corner spread of the MIM
 WINDOW_LOW, WINDOW_HIGH = 420, 570
-WIDTH = 11
+WIDTH = 18
 
 # Icarus cannot step back when ngspice rejects a time step, so its shim reports the logic running a
 # few picoseconds ahead. Against a 100 ns clock with 1 ns edges that is harmless up to this bound.

@@ -8,9 +8,6 @@ XC3 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC4 AOUT R1PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC5 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC6 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-* estimated bottom-plate parasitics, 4% of each reference
-Cp_r1plate R1PLATE VSS 200f
-Cp_r2plate R2PLATE VSS 100f
 
 * R1 selected while REFSEL is high and BSEL low
 * passes 0.6 V, 2 kOhm
@@ -83,10 +80,4 @@ XGR2N2 ON_R2 BSELB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.67 ad=0.19 as=0.19
 XGR2P1 STACK_R2 REFSELB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.02 ad=0.88 as=0.88 pd=6.62 ps=6.62
 * d 0.81 g 0 s 1.215 b 1.62, 200 uA
 XGR2P2 ON_R2 BSELB STACK_R2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.1 ad=1.77 as=1.77 pd=12.78 ps=12.78
-
-* estimated wire loads
-Cw_iforce IFORCE VSS 8f
-Cw_inn INN VSS 8f
-Cw_refselb REFSELB VSS 3f
-Cw_bselb BSELB VSS 3f
 .ends cap_mux

@@ -5,8 +5,8 @@ load integrator_amp -force
 units microns
 snap microns
 
-# PMOS row, hung from y = 32.2 so that nine tracks fit below it
-set row::height 32.2
+# PMOS row, hung from y = 34.2 so that the tracks fit below it
+set row::height 34.2
 
 # bias diode, tail and replica feed
 row::mos XM8 pfet_01v8_lvt 5.06 1 1 REPLICA IB VDD VDD
@@ -25,7 +25,7 @@ set pair [row::array PAIR pfet_01v8_lvt 9.17 1.5 TAIL {
 
 # nulling gate and second stage source
 row::mos XMRP pfet_01v8_lvt 7.04 0.35 2 STAGE1 VNULL MILLER MILLER
-row::mos XM7 pfet_01v8_lvt 8.225 1 8 OUT IB VDD VDD
+row::mos XM7 pfet_01v8_lvt 10.68 1 8 OUT IB VDD VDD
 
 # XMD stays at the far end, because above XM11 and XM12 the channel could not order its VNULL
 # and REPLICA straps against theirs.
@@ -33,7 +33,7 @@ row::mos XMD pfet_01v8_lvt 0.61 0.35 1 VNULL VNULL REPLICA REPLICA
 
 # NMOS row, hung from the Miller capacitor's top
 set row::cursor 0.0
-set row::height 12.9
+set row::height 13.4
 
 # nulling gate replica
 row::mos XM11 nfet_01v8 1.28 0.5 1 REPLICA REPLICA VSS VSS
@@ -50,9 +50,9 @@ row::array LOAD nfet_01v8 1.315 1 VSS {
 } $pair
 
 # second stage, nulling gate and Miller capacitor
-row::mos XM6 nfet_01v8 5.035 0.5 4 OUT STAGE1 VSS VSS
+row::mos XM6 nfet_01v8 6.52 0.5 4 OUT STAGE1 VSS VSS
 row::mos XMRN nfet_01v8 0.59 4 1 STAGE1 VDD MILLER VSS
-row::mim XCC 12.5 12.5 MILLER OUT
+row::mim XCC 13 13 MILLER OUT
 
 # tracks between the rows, which part at y = 16
 row::channel 16.0 {VDD VSS INP INN OUT IB}

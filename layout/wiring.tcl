@@ -940,13 +940,15 @@ proc resistor::series {units w l nodes bulk taps} {
 namespace eval plate {}
 
 # A MIM capacitor with its bounds' top left corner at (x, top). Its bottom plate is left to the
-# block's own metal3.
-proc plate::place {name w l x top} {
+# block's own metal3. Its top plate is contacted over coverage percent of its width, one strip down
+# the middle when narrow (the generator's ccov). Magic's extraction counts metal4 over metal3 through
+# the capm, which shields it in silicon, so a full contact adds about 84 aF/um2 that the chip lacks.
+proc plate::place {name w l x top {coverage 100}} {
     box [row::grid $x] 0um [row::grid $x] 0um
     # The generator clips each side to 30 um, a limit of its own that no rule sets, so it is raised
     # to the size asked for.
     set limit [expr {max($w, $l, 30.0)}]
-    set parameters [list w $w l $l wmax $limit lmax $limit]
+    set parameters [list w $w l $l wmax $limit lmax $limit ccov $coverage]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $parameters]
     select cell $name
     lassign [box values] left bottom right upper
@@ -1015,4 +1017,40 @@ proc matched::resistors {name l bulk units} {
     set ::row::top [expr {max($::row::top, $upper)}]
     set ::row::cursor [expr {$right + $::row::gap}]
     return [list $left $bottom $right $upper]
+}
+
+# Mirrored copies
+
+# Everything drawn in the box x1 y1 x2 y2 copied gap to its right and flipped left to right, with
+# the terminals and recorded positions inside the box. Nets and device names are renamed through
+# map, a dict of old and new names. Returns the mirror axis, which gap must put on the 10 nm grid
+# so that the copied vias stay on it.
+proc row::mirror {x1 y1 x2 y2 gap map} {
+    variable terminals
+    variable positions
+    set axis [expr {$x2 + $gap / 2.0}]
+    if {abs($axis - [row::centre $axis]) > 0.001} {error "mirror axis $axis is off the 10 nm grid"}
+    box [row::grid $x1] [row::grid $y1] [row::grid $x2] [row::grid $y2]
+    select area
+    copy e [row::grid [expr {$x2 - $x1 + $gap}]]
+    sideways
+    select clear
+
+    set inside {}
+    foreach terminal $terminals {
+        lassign $terminal net x y kind
+        if {$kind ne "" || $x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+        if {[dict exists $map $net]} {set net [dict get $map $net]}
+        lappend inside [list $net [row::centre [expr {2 * $axis - $x}]] $y]
+    }
+    lappend terminals {*}$inside
+    set inside {}
+    foreach entry $positions {
+        lassign $entry name model w l nf x y
+        if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+        if {[dict exists $map $name]} {set name [dict get $map $name]}
+        lappend inside [list $name $model $w $l $nf [format %.3f [expr {2 * $axis - $x}]] $y]
+    }
+    lappend positions {*}$inside
+    return $axis
 }

@@ -7,9 +7,10 @@ module capfreq_test_reset_tb;
     logic        rst_n = 1'b1;
     logic        start = 1'b0;
     logic        osc = 1'b0;
-    logic [10:0] window_low = 11'd465;
-    logic [10:0] window_high = 11'd495;
-    logic [10:0] count;
+    logic [3:0]  periods_log2 = 4'd4;
+    logic [17:0] window_low = 18'd465;
+    logic [17:0] window_high = 18'd495;
+    logic [17:0] count;
     logic        done, pass;
 
     capfreq_test dut (.*);

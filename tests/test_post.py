@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from capfreq.period import WaveformError
+from capfreq import post
 from capfreq.post import (BIAS_NODES, BLOCK_SUPPLIES, BRANCHES, LEVELS, PIN_PF, PIN_SWEEPS, STABILITY_CASES, conversion,
                           drift_ppm_per_c, gain_margin, largest_capacitance, linearity, main, nonlinearity_pct,
                           phase_margin, stability, startup_time)
@@ -263,3 +264,116 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
         main(["linearity"])
     with pytest.raises(SystemExit):
         main(["nosuchbench"])
+
+
+# readings of the differential mode
+
+def count(picofarads, per_pf=0.6, offset=0.05):
+    return per_pf * picofarads + offset
+
+
+@pytest.mark.parametrize("per_pf, offset", [(0.6, 0.05), (0.9, 0.05), (0.6, 0.3)])
+def test_differential_reading_cancels_gain_and_offset(per_pf, offset):
+    a, b = count(2, per_pf, offset), count(8, per_pf, offset)
+    r1, r2 = count(5, per_pf, offset), count(2.5, per_pf, offset)
+    assert post.offset(r1, r2) == pytest.approx(offset)
+    assert post.differential_reading(a, b, r1, r2) == pytest.approx(-0.6, abs=1e-12)
+    assert post.differential_reading(b, a, r1, r2) == pytest.approx(0.6, abs=1e-12)
+    assert post.ratiometric_reading(count(3.5, per_pf, offset), r1, r2) == pytest.approx(3.5)
+
+
+def test_differential_reading_refuses_counts_under_the_offset():
+    with pytest.raises(ValueError):
+        post.differential_reading(1.0, 1.0, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        post.ratiometric_reading(3.0, 2.0, 2.0)
+
+
+def write_square(folder, name, period):
+    time, value = square(period, period / 2, cycles=6)
+    np.savetxt(folder / name, np.column_stack([time, value]))
+
+
+@pytest.mark.parametrize("lag_ns", [0, 3])
+def test_differential_figures(tmp_path, monkeypatch, capsys, lag_ns):
+    # the lag lengthens sensor A's period alone, so the error shows at every pair but the zero grows
+    write_square(tmp_path, "differential_r1.txt", count(5) * 1e-6)
+    write_square(tmp_path, "differential_r2.txt", count(2.5) * 1e-6)
+    for a, b in post.DIFFERENTIAL_PAIRS:
+        write_square(tmp_path, f"differential_{a:g}_0.txt", count(a) * 1e-6 + lag_ns * 1e-9)
+        write_square(tmp_path, f"differential_{a:g}_1.txt", count(b) * 1e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post.differential()
+    printed = printed_figures(capsys)
+    assert printed["offset_us"] == pytest.approx(0.05, rel=1e-4)
+    assert printed["d_2_8"] == pytest.approx(-0.6 + lag_ns * 1e-3 * 1.6 / 6, abs=1e-5)
+    assert printed["zero"] == pytest.approx(lag_ns * 1e-3 / 6, abs=1e-5)
+    assert printed["error"] >= printed["zero"] - 1e-9
+
+
+def test_ratiometric_figures(tmp_path, monkeypatch, capsys):
+    # every branch slows by the same factor with temperature, so the reading holds at 5 pF
+    for temp in post.DRIFT_TEMPS:
+        factor = 1 + 40e-6 * (temp - 27)
+        for branch, picofarads in [("a", 5), ("r1", 5), ("r2", 2.5)]:
+            write_square(tmp_path, f"ratiometric_{temp}_{branch}.txt", round(count(picofarads) * factor * 1e3) * 1e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post.ratiometric()
+    printed = printed_figures(capsys)
+    assert printed["reading_27c_pf"] == pytest.approx(5, rel=1e-6)
+    assert printed["drift_ppm_per_c"] < 1
+    assert printed["raw_drift_ppm_per_c"] == pytest.approx(40, rel=0.05)
+
+
+def test_ratiometric_fails_when_the_temperature_is_lost(tmp_path, monkeypatch):
+    for temp in post.DRIFT_TEMPS:
+        for branch, picofarads in [("a", 5), ("r1", 5), ("r2", 2.5)]:
+            write_square(tmp_path, f"ratiometric_{temp}_{branch}.txt", count(picofarads) * 1e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(WaveformError):
+        post.ratiometric()
+
+
+def test_periods_to_settle_counts_from_the_change():
+    settled, first = 3.0, 3.3
+    durations = [2.0, 2.0, first, 3.01, 3.0004, settled, settled, settled]
+    edges = np.concatenate([[0], np.cumsum(durations)])
+    # the change falls inside the third period, which is the first counted
+    assert post.periods_to_settle(edges, 4.5, edges[-1]) == 2
+    assert post.periods_to_settle(edges, 4.5, edges[-1], within=1e-2) == 1
+    with pytest.raises(WaveformError):
+        post.periods_to_settle(edges, edges[-3], edges[-1])
+
+
+def test_select_change_figures(tmp_path, monkeypatch, capsys):
+    step = 0.1e-9
+    periods = [3e-6] * 4 + [5.5e-6, 4.8e-6, 4.8e-6, 4.8e-6, 4.8e-6] + [1.8e-6, 1.551e-6, 1.55e-6, 1.55e-6, 1.55e-6, 1.55e-6]
+    edges = np.concatenate([[0], np.cumsum(periods)])
+    time = np.arange(0, edges[-1] + 0.5e-6, step)
+    phase = np.searchsorted(edges, time, side="right") - 1
+    start = edges[np.clip(phase, 0, len(periods) - 1)]
+    length = np.array(periods)[np.clip(phase, 0, len(periods) - 1)]
+    osc = np.where(time - start < length / 2, VDD, 0.0)
+    bsel = np.where(time > 12.2e-6, VDD, 0.0)
+    refsel = np.where(time > edges[9] + 0.2e-6, VDD, 0.0)
+    np.savetxt(tmp_path / "select_change.txt", np.column_stack([time, osc, bsel, refsel]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post.select_change()
+    printed = printed_figures(capsys)
+    assert printed["periods_to_settle_bsel"] == 1
+    assert printed["periods_to_settle_refsel"] == 2
+    assert printed["periods_to_settle"] == 2
+
+
+def test_select_change_needs_one_change_a_select(tmp_path, monkeypatch):
+    time, osc = square(3e-6, 1.5e-6, cycles=8)
+    flat = np.zeros_like(time)
+    np.savetxt(tmp_path / "select_change.txt", np.column_stack([time, osc, flat, flat]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(WaveformError):
+        post.select_change()

@@ -1,8 +1,7 @@
-Model block run: amplifier gain and unity-gain frequency, virtual-ground capacitance, output noise
+Model block run: amplifier gain and unity-gain frequency, output noise
 .include sources.spice
 .options sparse
-.param capacitance=5p lreturn=1G coupling_amp=1 coupling_inn=1e-21 grounded=1e-21
-.csparam sensor={capacitance}
+.param capacitance=5p lreturn=1G coupling_amp=1
 
 VDD vdd 0 {vdd}
 VREFSRC vrefsrc 0 dc {vref} ac 1
@@ -43,8 +42,6 @@ LHOLD aout hold 1e15
 VHOLD hold ampinn 0
 VINJECT inject 0 dc 0 ac 1
 CINJAMP inject ampinn {coupling_amp}
-CINJINN inject inn {coupling_inn}
-CGROUND aout 0 {grounded}
 
 * top-level wire loads
 Cw_aout aout 0 20f
@@ -70,20 +67,8 @@ let unity = 2 * pi * 1e6 * gain_1meg
 echo "gain = $&gain_dc"
 echo "unity_gain_rad = $&unity"
 
-* capacitance of the virtual ground with AOUT held at AC ground, less the sensor
-alterparam coupling_inn=1
-alterparam grounded=1
-reset
-ac dec 20 10 1G
-let susceptance = imag(-i(vinject))
-meas ac susceptance_1meg find susceptance at=1e6
-let parasitic = susceptance_1meg / (2 * pi * 1e6) - sensor
-echo "parasitic = $&parasitic"
-
 * closed loop: noise at AOUT
 alterparam coupling_amp=1e-21
-alterparam coupling_inn=1e-21
-alterparam grounded=1e-21
 alterparam lreturn=1p
 reset
 noise v(aout) VREFSRC dec 20 10 1G

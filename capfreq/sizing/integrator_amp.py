@@ -18,7 +18,7 @@ OUT_LOW = 0.3
 OUT_HIGH = 0.9
 
 TAIL_CURRENT = 10e-6
-STAGE2_CURRENT = 50e-6
+STAGE2_CURRENT = 65e-6
 
 # Nulling gate at the second stage's gate potential. The low-Vt pfet carries the conductance, its
 # n-well on its own terminal. Its gate comes from a replica: a diode pfet of the same length on a

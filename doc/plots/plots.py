@@ -17,22 +17,23 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from capfreq.period import load, settled_period  # noqa: E402
-from capfreq.post import DRIFT_TEMPS, LINEARITY_PF  # noqa: E402
+from capfreq.post import DIFFERENTIAL_PAIRS, DIFFERENTIAL_PERIODS, DRIFT_TEMPS, LINEARITY_PF, differential_reading  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 WORK = ROOT / "build" / "plots"
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-DRAWN = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering"]
+DRAWN = ["bias_mirror", "integrator_amp", "comparator", "threshold_ladder", "steering", "cap_mux"]
 RUNS = [("linearity", corner, []) for corner in CORNERS] + \
        [("startup", corner, []) for corner in CORNERS] + \
        [("drift", "tt", []), ("stability", "tt", ["--at", "cfb=2e-12,1e-11"])]
+DIFFERENTIAL_RUNS = [("differential", corner, ()) for corner in CORNERS] + [("differential", "tt", ("--at", "cpin=2e-12"))]
 
 
 def simulate(run):
     bench, corner, extra = run
-    out = WORK / f"{bench}_{corner}"
+    out = WORK / f"{bench}_{corner}{'_' + extra[-1] if extra else ''}"
     command = ["signoff", "sim", "signoff/capfreq.toml", bench, "--corner", corner, "--samples", "0",
-               "--out", str(out)] + extra
+               "--out", str(out)] + list(extra)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -120,6 +121,27 @@ view.save_image(target, 900, 600)
 """
 
 
+def differential(folders):
+    figure, axis = plt.subplots(figsize=(5.2, 3.6))
+    for (bench, corner, extra), folder in folders.items():
+        vdd = CORNERS[corner]
+        run = folder / (f"{corner}_{extra[-1].replace('=', '_')}" if extra else corner)
+
+        def period(name):
+            return settled_period(*load(run / f"differential_{name}.txt"), vdd / 2, count=DIFFERENTIAL_PERIODS)
+
+        r1, r2 = period("r1"), period("r2")
+        pairs = sorted(DIFFERENTIAL_PAIRS)
+        errors = [differential_reading(period(f"{a:g}_0"), period(f"{a:g}_1"), r1, r2) - (a - b) / (a + b)
+                  for a, b in pairs]
+        label = f"{corner}, 2 pF pins" if extra else f"{corner}, 0.5 pF pins"
+        axis.plot([a for a, _ in pairs], np.array(errors) * 1e3, "o-", label=label)
+    axis.axhspan(-2, 2, color="green", alpha=0.08, label="row, 0.5 pF pins")
+    style(axis, "C_A (pF), with C_B = 10 pF - C_A", "error of D (1e-3)")
+    axis.legend(fontsize=7)
+    save(figure, "differential_error.png")
+
+
 def layouts():
     for block in DRAWN:
         gds = ROOT / "build" / "layout" / f"{block}.gds"
@@ -141,12 +163,18 @@ def main():
     if sys.argv[1:] == ["layouts"]:
         layouts()
         return
+    if sys.argv[1:] == ["differential"]:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            differential(dict(zip(DIFFERENTIAL_RUNS, pool.map(simulate, DIFFERENTIAL_RUNS))))
+        return
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
         folders = dict(zip([(bench, corner) for bench, corner, _ in RUNS], pool.map(simulate, RUNS)))
     linearity(folders)
     drift(folders[("drift", "tt")])
     bode(folders[("stability", "tt")])
     startup(folders)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        differential(dict(zip(DIFFERENTIAL_RUNS, pool.map(simulate, DIFFERENTIAL_RUNS))))
     layouts()
 
 

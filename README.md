@@ -134,17 +134,18 @@ the model bench in the sign-off run.
 | Block | Ports | Function |
 |---|---|---|
 | bias_mirror | VDD VSS IREF IUP IDN IB_AMP IB_CMP | Wide-swing cascode mirror of the 2 uA bench current. Five NMOS outputs and a low-Vt PMOS output, every NMOS unit two devices in series, cascode gates from replica stacks |
-| integrator_amp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp with a low-Vt PMOS input pair, 10 uA tail and 50 uA second stage, and a transmission-gate nulling resistor whose gate comes from a replica of its overdrive |
+| integrator_amp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp with a low-Vt PMOS input pair, 10 uA tail, 65 uA second stage and 0.35 pF Miller capacitor, and a transmission-gate nulling resistor whose gate comes from a replica of its overdrive |
 | comparator | VDD VSS INP INN IB OUT OUTB | Low-Vt PMOS preamplifier with resistor loads, a gain stage at 14 uA, a push-pull stage and a decision stage at 8 uA. OUTB leads OUT by one inverter |
 | threshold_ladder | VREF VSS SEL SELB VTH VMID | res_high_po string of eight equal units on VREF, 1 pF on each threshold tap, 2 pF on VMID, transmission gates for 0.3 and 0.9 V |
 | steering | VDD VSS IUP IDN IFORCE CH CHB | Switches at 0.6 V and dump loads that keep both sources running near their working potentials |
-| cap_mux | VDD VSS IFORCE INN CSN AOUT REFSEL | Force and sense switches at the virtual ground for the sensor and for the on-chip 5 pF MIM (four 1.25 pF units) |
+| cap_mux | VDD VSS IFORCE INN CSN CSNB AOUT REFSEL BSEL | Four branches, each with its own force and sense switch at the virtual ground: sensor A, sensor B, the 5 pF reference R1 and the 2.5 pF reference R2, made of four and two of six equal 1.25 pF MIM units, and a NOR decoder of REFSEL and BSEL |
 
 The top level (cells/capfreq.spice) only wires these blocks and carries estimated wire loads between them.
 The plain decks load the six blocks from cells/capfreq_blocks.spice ahead of it, while the model and
 production benches load the netlist that signoff gives them (with the drawn blocks extracted) and the
-top level alone, so that no block is defined twice. Its ports are VDD, VSS, VREF, IREF, CSN (sensor plate at the virtual ground), CSP (sensor plate on AOUT), REFSEL
-(high selects the on-chip reference) and OSC (OUT).
+top level alone, so that no block is defined twice. Its ports are VDD, VSS, VREF, IREF, CSN and CSNB (the plates of sensors A and B at the virtual ground), CSP
+(both sensors' common plate on AOUT), REFSEL (high selects an on-chip reference), BSEL (high selects branch B)
+and OSC (OUT).
 
 ## Sizing
 
@@ -158,8 +159,8 @@ unreasonable, the potentials or the topology were moved, never the sizing corner
 
 ## Layout
 
-integrator_amp, comparator, bias_mirror, threshold_ladder and steering are drawn by one short Magic script
-each in layout/. A script reads as the block's floorplan: it places the kit's own device generators row by
+All six blocks (integrator_amp, comparator, bias_mirror, threshold_ladder, steering and cap_mux) are drawn by
+one short Magic script each in layout/. A script reads as the block's floorplan: it places the kit's own device generators row by
 row and wires them with straight metal, every terminal climbing a metal3 strap to a metal4 track in a
 channel. layout/wiring.tcl holds the placing and strapping procedures that the scripts share, among them
 the array procedures that put matched parts side by side inside one shared guard ring with a dummy at
@@ -175,6 +176,13 @@ centroid. The later stages stand as a PMOS row over an NMOS row, with one short 
 The ladder's eight units lie in string order in one row between two dummy units (the kit's resistor
 generator draws no dummies itself), so a linear gradient cancels in the 0.3 to 0.9 V difference, and its
 selector's switches sit at the VTH port. The steering's source and sink paths are mirrored about IFORCE.
+The mux's six reference units lie in a 2 x 3 common-centroid core, R1's four at the corners and R2's two
+in the middle column, inside a ring of fourteen grounded dummy units with a grounded metal3 strip in every
+gap. R1's units are strapped together over the top of the core, away from R2, which leaves its column
+downwards, and sensor B's switches and straps are a mirror image of sensor A's. Each unit's top plate is
+contacted by one narrow metal4 strip (the generator's ccov), because Magic's extraction counts metal4
+over metal3 through the MIM's top plate, which shields it in silicon. Full contacts put about 52 fF on
+each 1.25 pF unit, 4.5% on the reference.
 No block is more than 2.1 times as long as it is high. `make layout` writes the GDS to build/, which is
 never committed, and a positions file of every drawn part, which `make gradient` reads. Each block has a
 configuration of kind analog in signoff/ with DRC, LVS and extraction, and its layout key in the
@@ -197,6 +205,10 @@ that runs its own decks or tools in the run folder.
 | drift | drift | 5 pF at -40, 0, 27, 55 and 85 C, box method |
 | stability | phase_margin | loop gain by double injection between INN and the amplifier's gate, AOUT held at 0.3, 0.6 and 0.9 V, and the reference selected; crossover, phase and gain margin |
 | startup | startup | 40 us from a 5 us supply ramp, printing the settled period it compares with |
+| differential | differential_zero, differential_error | the periods of sensor A, sensor B, R1 and R2 in one run for (C_A, C_B) = (5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5) and (8, 2) pF, each the mean of four whole periods, and N0 and D formed from them |
+| ratiometric | ratiometric_drift | sensor A at 5 pF, R1 and R2 at -40, 0, 27, 55 and 85 C, the reading C = 5 pF (A - N0) / (R1 - N0) and its drift by the box method |
+| reference_ratio | reference_ratio_sigma | benches/mux_check.sp, the mux alone: each branch's feedback capacitance from an AC run at 0.6 V with the other plates floating, over 30 mismatch seeds |
+| select_change | select_settling | sensor A at 5 pF, then BSEL to sensor B at 8 pF, then REFSEL to R2, counting the periods until the period is within 0.05% of its settled value |
 | model | model_agreement, jitter, model_nonlinearity | capfreq/model_bench.py: the block runs of benches/model/ at the corner, then the converter at 5 pF, then the model |
 | production | production_count | capfreq/production_bench.py: 100 us from the supply ramp with the reference selected, a 10 pF sensor fitted and the test logic in d_cosim |
 | logic, reset | logic_bench, logic_reset | capfreq/logic_bench.py: the self-checking bench and the reset test in Icarus |

@@ -38,9 +38,11 @@ capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Th
 | VSS | ground | in | 0 V |
 | VREF | analog | in | 1.2 V from at most 200 Ohm; the string draws about 10 uA |
 | IREF | analog current | in | 2 uA into the pin from a source of 100 MOhm or more |
-| CSN | analog | in/out | sensor plate at the virtual ground, 0.6 V; 2 to 10 pF to CSP |
-| CSP | analog | in/out | sensor plate on the integrator output, 0.3 to 0.9 V triangle |
-| REFSEL | digital | in | high (VDD) selects the on-chip 5 pF reference, low the sensor |
+| CSN | analog | in/out | sensor A's plate at the virtual ground, 0.6 V while selected; 2 to 10 pF to CSP |
+| CSNB | analog | in/out | sensor B's plate at the virtual ground, 0.6 V while selected; 2 to 10 pF to CSP |
+| CSP | analog | in/out | both sensors' common plate on the integrator output, 0.3 to 0.9 V triangle |
+| REFSEL | digital | in | high (VDD) selects an on-chip reference, low a sensor |
+| BSEL | digital | in | high selects branch B: sensor B, or the 2.5 pF reference with REFSEL high |
 | OSC | digital | out | oscillator output, full swing, high while the output ramps down; rated for one sky130_fd_sc_hd__inv_1 and the test logic |
 
 The test logic (rtl/capfreq_test.sv, module capfreq_test) is placed beside the converter:

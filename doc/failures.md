@@ -83,6 +83,13 @@ current is present before the supply, and with the NMOS cascode gate still low t
 so the IREF pin charged towards 200 V on its 100 MOhm shunt. An NMOS clamp from IREF to VDD (XMC) now holds the
 pin one threshold above the supply until the mirror conducts. It is off in operation.
 
+**Phase margin lost to the second sensor.** With sensor B fitted and floating at 10 pF, its plate hangs
+about 0.48 pF more on AOUT (10 pF in series with its 0.5 pF pin), and the least phase margin fell from
+62.2 to 56.0 deg (ff_hot, 10 pF, extracted amplifier, `signoff sim` of the stability bench), under the
+60 deg goal. At ff_hot on the schematic a wider Miller capacitor alone (14 um, 63.1 deg) cost 6 ns of
+period and more loop lag, and a second stage at 65 uA alone gave 61.6 deg. Both together, 65 uA and a
+13 um capacitor (0.35 pF), gave 63.9 deg on the schematic and 63.5 deg drawn, for 26 uW more at tt.
+
 ## comparator
 
 **Tail headroom.** The planned weak-inversion tail with 0.1 V across it needed more than 400 um at 0.62 V of
@@ -257,6 +264,16 @@ the present top level with the same one-line change.
 **One-sided cases by a string test.** The first one-sided pin cases chose the loaded pin by a string
 comparison in the linearity deck's control block, and that run failed. Each case is now written out in
 turn.
+
+**Ratiometric deck lost its temperature.** The first ratiometric run printed the same periods at every
+temperature and a drift of 0 ppm/C. Each branch needs `reset` after `alterparam`, and `reset` reloads the
+circuit at the corner's temperature, which undid the `option temp` set before it. The temperature is now
+set after each reset, and the post step fails when sensor A's period is the same at every temperature.
+
+**Control vectors gone after the first transient.** The differential deck indexed a vector of sensor
+values made before its loop, and every run after the first got an empty value. Each `tran` makes a new
+current plot, and the vector stayed in the old one. The loop now runs over the values themselves (every
+pair sums to 10 pF, so sensor B's value is computed from A's).
 
 ## Model
 

@@ -45,16 +45,16 @@ Each width is swept in ngspice at 1.62 V, ss, -40 C with every terminal held at 
 |---|---|---|---|---|---|---|---|---|---|
 | XMB | pfet | 1 | 2.29 | 0.82 | 0.82 | 1.62 | 1.62 | 2 uA | 2 uA |
 | XM5 | pfet | 1 | 15.73 | 1.37 | 0.82 | 1.62 | 1.62 | 10 uA | 10 uA |
-| XM7 | pfet | 1 | 65.8 | 0.6 | 0.82 | 1.62 | 1.62 | 50 uA | 50 uA |
-| XM7 at 0.3 V | pfet (as XM7) | 1 | 65.8 | 0.3 | 0.82 | 1.62 | 1.62 | check | 52.4 uA |
-| XM7 at 0.9 V | pfet (as XM7) | 1 | 65.8 | 0.9 | 0.82 | 1.62 | 1.62 | check | 47.5 uA |
+| XM7 | pfet | 1 | 85.46 | 0.6 | 0.82 | 1.62 | 1.62 | 65 uA | 65 uA |
+| XM7 at 0.3 V | pfet (as XM7) | 1 | 85.46 | 0.3 | 0.82 | 1.62 | 1.62 | check | 68.2 uA |
+| XM7 at 0.9 V | pfet (as XM7) | 1 | 85.46 | 0.9 | 0.82 | 1.62 | 1.62 | check | 61.8 uA |
 | XM1 | pfet | 1.5 | 18.34 | 0.75 | 0.6 | 1.37 | 1.37 | 5 uA | 5 uA |
 | XM2 | pfet (as XM1) | 1.5 | 18.34 | 0.75 | 0.6 | 1.37 | 1.37 | check | 5 uA |
 | XM3 | nfet | 1 | 2.63 | 0.75 | 0.75 | 0 | 0 | 5 uA | 5.01 uA |
 | XM4 | nfet (as XM3) | 1 | 2.63 | 0.75 | 0.75 | 0 | 0 | check | 5.01 uA |
-| XM6 | nfet | 0.5 | 20.14 | 0.6 | 0.75 | 0 | 0 | 50 uA | 50 uA |
-| XM6 at 0.3 V | nfet (as XM6) | 0.5 | 20.14 | 0.3 | 0.75 | 0 | 0 | check | 46.9 uA |
-| XM6 at 0.9 V | nfet (as XM6) | 0.5 | 20.14 | 0.9 | 0.75 | 0 | 0 | check | 52.3 uA |
+| XM6 | nfet | 0.5 | 26.09 | 0.6 | 0.75 | 0 | 0 | 65 uA | 65 uA |
+| XM6 at 0.3 V | nfet (as XM6) | 0.5 | 26.09 | 0.3 | 0.75 | 0 | 0 | check | 61 uA |
+| XM6 at 0.9 V | nfet (as XM6) | 0.5 | 26.09 | 0.9 | 0.75 | 0 | 0 | check | 68 uA |
 | XMRP | pfet | 0.35 | 14.08 | 0.74 | 0.05 | 0.75 | 0.75 | 4 kOhm | 4 kOhm |
 | XMRN | nfet | 4 | 0.59 | 0.76 | 1.62 | 0.75 | 0 | 300 kOhm | 302 kOhm |
 | XM8 | pfet | 1 | 5.06 | 0.75 | 0.82 | 1.62 | 1.62 | 4 uA | 4.01 uA |
