@@ -10,20 +10,21 @@ XDUT vdd vss vref iref csn csnb csp refsel bsel osc capfreq
 set num_threads=1
 set wr_singlescale
 
-* Each run lasts 4 us plus five periods of its own capacitor at 0.62 us/pF, so that the post step
+* Each sensor run lasts 4 us plus five periods of its own capacitor at 0.62 us/pF, so that the post step
 * averages four whole periods, which the 0.5 ns step's edge scatter needs for the zero.
 op
 let step_s = 0.5e-9 / v(stepflag)
 set tstep = "$&step_s"
 save v(osc)
 
-* references, with both sensors at 5 pF: R1 (5 pF) and R2 (2.5 pF)
+* References, with both sensors at 5 pF: R1 (5 pF) and R2 (2.5 pF). They run for eight nominal periods,
+* because the MIM's corner spread and a miswired reference must still leave four whole periods.
 alterparam refsel=1
 foreach reference 1 2
   let select_b = $reference - 1
   set bselect = "$&select_b"
   alterparam bsel=$bselect
-  let stop_s = 4e-6 + 5 * 0.62e-6 * 5 / $reference
+  let stop_s = 4e-6 + 8 * 0.62e-6 * 5 / $reference
   set tstop = "$&stop_s"
   reset
   tran $tstep $tstop

@@ -19,7 +19,10 @@ set wr_singlescale
 alterparam csensorb=8p
 reset
 op
-let step_s = 0.5e-9 / v(stepflag)
+
+* A quarter of the other benches' step, because at 0.5 ns the edges alone scatter R2's 1.4 us period
+* by 0.04%, nearly the 0.05% that the post step judges.
+let step_s = 0.25e-9 / v(stepflag)
 set tstep = "$&step_s"
 save v(osc) v(bselstep) v(refselstep)
 tran $tstep 56u

@@ -293,21 +293,21 @@ def ratiometric():
 SELECT_SETTLED_WITHIN = 5e-4
 
 
-def periods_to_settle(edges, change, end, within=SELECT_SETTLED_WITHIN):
+def periods_to_settle(edges, change, end, within=SELECT_SETTLED_WITHIN, settled_count=3):
     """Periods from the one holding the select change to the last one outside `within` of the settled period.
 
-    The settled period is the last whole period before `end`. A period that holds the change counts as
-    the first, so a reading that discards two periods needs a figure of 2 or less.
+    The settled period is the mean of the last `settled_count` whole periods before `end`. A period that
+    holds the change counts as the first, so a reading that discards two periods needs a figure of 2 or less.
     """
     edges = np.asarray(edges, dtype=float)
     starts, stops = edges[:-1], edges[1:]
     after = (stops > change) & (stops <= end)
-    if np.count_nonzero(after) < 3:
+    if np.count_nonzero(after) < settled_count + 2:
         raise WaveformError(f"{np.count_nonzero(after)} periods between the change at {change:.4g} s and {end:.4g} s")
     durations = (stops - starts)[after]
-    settled = durations[-1]
+    settled = np.mean(durations[-settled_count:])
     outside = np.nonzero(np.abs(durations / settled - 1) > within)[0]
-    if outside.size and outside[-1] >= durations.size - 2:
+    if outside.size and outside[-1] >= durations.size - settled_count:
         raise WaveformError("the period is still moving at the end of its segment")
     return int(outside[-1] + 1) if outside.size else 0
 

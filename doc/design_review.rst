@@ -5,8 +5,8 @@ The plan was read against the specification before any circuit was drawn, by rea
 cases by hand. A second reading of the plan added cases 11 and 12. A reading of the first build, as
 netlists, benches and waveforms rerun at the corners, at crossings and with a half step, added cases 13
 to 18, a reading of the plan for the drawn core and the model added cases 19 to 23, and a reading of the drawn
-core added cases 24 to 28, 32 and 34 (the stage 5 cases 29 to 31 and 33 are left for the differential
-mode). The tables keep
+core added cases 24 to 28, 32 and 34, and the cases of the differential mode are 29 to 31 and 33. The
+tables keep
 every case that held, its severity, what was done about it and the run or test that covers it. Where the
 covering run has been made, its result is given with the command that made it.
 
@@ -334,3 +334,66 @@ configuration and the stability bench's reading of the CSP sweep, and each block
        draws every drawn block before its first simulation.
      - ``make converter`` on a fresh clone of commit 481154e with an empty HOME draws the five blocks,
        then prints 3.0650 us and 237.8 uW at tt, in 57 s
+
+The differential mode
+---------------------
+
+These cases come from the same reading of the plan for the differential mode. Their runs are on commit
+9a33c42, where all six leaf blocks are drawn and extracted and sensor B is fitted in every bench. "The
+sign-off run" in this table is ``signoff run signoff/capfreq.toml`` on that commit, run by ``.ci/run`` on a
+fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 29
+     - The loop lag's 1/C part depends on each branch's own plate capacitance, so it does not cancel in N0
+       and D reads small at the ends of the range.
+     - serious
+     - The differential row holds the error to 2e-3 with the fixture's 0.5 pF pins. The model carries each
+       branch's capacitance on the virtual ground (0.64 pF with a sensor, 0.25 pF with R1 and 0.17 pF
+       with R2 at tt, from its own mux run) and predicts D. The sensitivity to 2 pF pins is recorded.
+     - Sign-off run: largest error 1.39e-3, 1.57e-3 and 1.47e-3 at tt, ss_cold and ff_hot, D at (2, 8) pF
+       -0.59861 against the model's -0.59848 at tt. With 2 pF from each pin to VSS 6.1e-3 in the model at
+       every corner and 6.06e-3 on the transistors at tt (the differential bench with cpin = 2e-12, as
+       ``make differential-pins`` runs it, on the circuits and deck of commit 9a33c42)
+   * - 30
+     - The unselected sensor floats on AOUT and took the least phase margin to 56.0 deg (ff_hot, 10 pF,
+       extracted amplifier), under the 60 deg goal.
+     - serious
+     - The amplifier's second stage runs at 65 uA (from 50 uA) with a 0.35 pF Miller capacitor (from
+       0.32 pF), re-sized and redrawn, for 26 uW. The stability bench selects each of the four branches
+       with both sensors at 10 pF and sweeps CSP and the unselected pin.
+     - Sign-off run: least phase margin 68.7, 74.9 and 64.4 deg at tt, ss_cold and ff_hot; 55 deg holds up
+       to 1.81 pF on CSP and 2.18 pF on the unselected pin at every corner (ff_hot, 10 pF); power 263.6 uW.
+       The amplifier's own run passes (gain at least 61.3 dB)
+   * - 31
+     - Once cap_mux is drawn, a fault that patches its cell alone is never simulated.
+     - serious
+     - reference_plates_on_vss is one patch of the cell and the mux's layout script with build =
+       "make layout". The mode's own fault, R2 wired with three units, is planted the same way and aimed at
+       the differential row.
+     - Sign-off run's faults check: reference_plates_on_vss fails phase_margin (50.3 deg at ff_hot, 10 pF,
+       four of six runs under 55 deg). r2_three_units took D's error to 0.60 at tt and 0.47 at ff_hot, but
+       at ss_cold R2's longer period left the reference run three whole periods where the post step
+       averages four, so that run gave no value and the fault was reported as not caught. The reference
+       runs now last eight nominal periods, and ``signoff sim`` of the differential bench on a patched copy
+       at ss_cold gives an error of 0.77. The mux's own run catches both on its ratio row (33.3% and 50%)
+   * - 33
+     - In a drawn mux any fixed coupling from a switched plate to AOUT, or to a floating plate, adds to that
+       branch's capacitance and is not ratioed.
+     - serious
+     - The 2 x 3 core has R2 in its middle column inside a ring of grounded dummies, grounded metal3 strips
+       in every gap, R1 strapped over the top away from R2, sensor B's branch a mirror image of A's. Each
+       top plate is contacted by a narrow strip, because Magic counts metal4 over metal3 through the MIM
+       (about 52 fF a unit with a full contact, 4.5% on the reference), and the AOUT bar spans the three
+       core columns, so R1's plate has exactly twice R2's coupling to AOUT (21.2 and 10.6 fF).
+     - The mux's own run: R1 / R2 within 0.037%, 0.034% and 0.041% of 2, the sensor branches within
+       0.016 fF. The sign-off run: the zero of D 3.5e-5, 0.8e-5 and 5.7e-5
+

@@ -35,7 +35,11 @@ def simulate(run):
     command = ["signoff", "sim", "signoff/capfreq.toml", bench, "--corner", corner, "--samples", "0",
                "--out", str(out)] + list(extra)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
+    # The 2 pF pin case misses the differential row by design, and signoff sim then exits 1; any other
+    # line than a met or missed row still fails the plot.
+    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    expected_miss = "cpin=2e-12" in extra and rows and all(", met" in line or ", missed" in line for line in rows)
+    if result.returncode and not expected_miss:
         raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return out / "spec" / bench
 
@@ -86,8 +90,8 @@ def drift(folder):
 def bode(folder):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(5.4, 4.6), sharex=True)
     for case, name in (("tt_cfb_2e-12", "2 pF"), ("tt_cfb_1e-11", "10 pF")):
-        frequency, gain_db, phase_deg = load(folder / case / "stability_0.6.txt", columns=2)
-        gain.semilogx(frequency, gain_db, label=f"{name}, AOUT at 0.6 V")
+        frequency, gain_db, phase_deg = load(folder / case / "stability_0_0.6.txt", columns=2)
+        gain.semilogx(frequency, gain_db, label=f"{name}, sensor A selected, AOUT at 0.6 V")
         phase.semilogx(frequency, phase_deg, label=name)
     gain.axhline(0, color="k", linewidth=0.6)
     phase.axhline(-180, color="k", linewidth=0.6)

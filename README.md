@@ -4,7 +4,9 @@ labcapfreq is a capacitance-to-period converter for a humidity and pressure sens
 relaxation oscillator whose period tracks a 2 to 10 pF sensing capacitor. The sensor is the feedback capacitor
 of an integrator that is ramped by 2 uA between thresholds at 0.3 and 0.9 V, so the period is 0.6 us/pF
 (3.0 us at 5 pF). A production test mode swaps in an on-chip 5 pF MIM capacitor, and a small SystemVerilog
-counter returns the number of 10 MHz clocks in 16 periods and a pass flag. Every block is hand-written SPICE
+counter returns the number of 10 MHz clocks in 16 periods and a pass flag. A second sensor (CSNB) and a
+2.5 pF reference beside the 5 pF one give a differential and a ratiometric reading over 16 to 4096
+periods. Every block is hand-written SPICE
 on the kit's own devices, and each width was found by sweeping it in ngspice at preset node potentials. A
 Python model predicts the period from the blocks' own runs.
 
@@ -18,58 +20,99 @@ Python model predicts the period from the blocks' own runs.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capfreq.toml` on commit 481154e. The integrator
-amplifier, the comparator, the bias mirror, the threshold ladder and the steering are drawn, and every row
-simulates their capacitance extraction ("extracted" below). The mux stays schematic, as do the top level's
-wires with their estimated loads. The datasheet (doc/datasheet.md) has the pins, min, typical and max over
-the corners, the model's parameters, the production window and the plots.
+Every figure below comes from `signoff run signoff/capfreq.toml` on commit 9a33c42, run by `.ci/run` on a
+fresh clone, unless a line says otherwise. All six leaf blocks are drawn, and every row simulates their
+capacitance extraction ("extracted" below). The top level's wires stay schematic with their estimated
+loads. Sensor B (5 pF, 0.5 pF from CSNB to VSS) is fitted in every bench, and every row of the
+specification is measured with sensor A selected. The datasheet (doc/datasheet.md) has the pins, min,
+typical and max over the corners, the model's parameters, the production window, the differential mode
+and the plots.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Period at 5 pF | 2.91 to 3.09 us | 3.0650 us, extracted, 25 ns inside the limit | tt |
-| Supply power at 5 pF | at most 300 uW | 238 uW, extracted | tt |
-| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.29%, extracted (goal 0.4%) | tt |
-| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.017% FS at tt, 0.022 at ss_cold, 0.014 at ff_hot, extracted | every corner |
-| Period change from 1.62 to 1.98 V | at most 0.3% | 0.21%, extracted | tt |
-| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 36.9 ppm/C on the extracted core, 23.1 ppm/C inside the limit | tt |
-| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V and on the reference | at least 55 deg | 62.2 deg (least, ff_hot, 10 pF), extracted; gain margin 19.6 dB | every corner |
+| Period at 5 pF | 2.91 to 3.09 us | 3.0682 us, extracted, 22 ns inside the limit | tt |
+| Supply power at 5 pF | at most 300 uW | 263.6 uW, extracted | tt |
+| Period sigma at 5 pF, 30 mismatch seeds | at most 0.6% | 0.32%, extracted (goal 0.4%) | tt |
+| Nonlinearity over 2 to 10 pF, best-fit line | at most 0.5% FS | 0.023% FS at tt, 0.022 at ss_cold, 0.015 at ff_hot, extracted | every corner |
+| Period change from 1.62 to 1.98 V | at most 0.3% | 0.069%, extracted | tt |
+| Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 29.4 ppm/C, extracted | tt |
+| Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V, each of the four branches selected with both sensors fitted | at least 55 deg | 64.4 deg (least, ff_hot, R1 selected), extracted (goal 60 deg); gain margin 20.8 dB | every corner |
 | Start-up to the first period within 1% | at most 20 us | 17.8 us (least margin, ss_cold), extracted | every corner |
-| Model period at 5 pF against the transistors | at most 0.5% | at most 0.021% (ss_cold) over the corners (goal 0.1%) | every corner |
-| Production count against 16 periods of the same waveform | at most 1 count | 0.18 to 0.24 counts, pass high | every corner |
-| Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 61 checks, 0 unknown outputs | Icarus |
-| Test logic flow, sky130hd, 5% derate | no violation, no negative slack | 0 violations; setup 76.7 and hold 0.38 ns slow, setup 79.2 and hold 0.20 ns fast | slow and fast Liberty |
-| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 620 to 871 ppm, model: not met | every corner |
-| Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.011 to 0.022% FS, model | every corner |
+| Model period at 5 pF against the transistors | at most 0.5% | at most 0.028% (ff_hot) over the corners (goal 0.1%) | every corner |
+| Production count against 16 periods of the same waveform | at most 1 count | 0.23 to 0.29 counts, pass high | every corner |
+| Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 129 checks, 0 unknown outputs | Icarus |
+| Test logic flow, sky130hd, 5% derate | no violation, no negative slack | 0 violations; setup 75.9 and hold 0.14 ns slow, setup 79.0 and hold 0.11 ns fast | slow and fast Liberty |
+| Jitter at 5 pF, an estimate from .noise (stretch) | at most 50 ppm rms | 603 to 841 ppm, model: not met | every corner |
+| Nonlinearity predicted by the model (stretch) | at most 0.2% FS | 0.014 to 0.026% FS, model | every corner |
 
-Every locked row is met. The jitter stretch row is not met. The estimate is dominated by the
-integrator's output noise that the comparator sees up to its own bandwidth, and the current sources' noise
-alone (194 to 202 ppm) is four times the row, which the datasheet shows from its equation, so it stays
-printed as unmet. The sensitivity of the nonlinearity to the sensor's pins is 0.070 to 0.077% FS with 2 pF
-from each pin to VSS and 0.017 to 0.022% FS with 1 kOhm in series with the sensor, from the same run.
+The differential mode's rows are the project's own:
 
-The two margins that the comparator's delay sets are those of the 5 pF period at tt (3.0650 us, 25 ns
-inside 3.09 us) and of the drift (36.9 ppm/C, 23.1 ppm/C inside 60). The one-sided pin loads of the same
-run: 10 pF from CSN to VSS moves the 5 pF period by +1.45 to +1.53% over the corners, the same on CSP by
-+0.03 to +0.06%, but CSP is the integrator's output, where 1.22 pF in all (the fixture's 0.5 pF included)
-already takes the least phase margin to 55 deg at ff_hot with a 10 pF sensor (see the datasheet's
-application note).
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| \|D\| with both sensors at 5 pF | at most 2e-4 | 3.5e-5, 0.8e-5 and 5.7e-5, extracted | every corner |
+| Largest error of D at five sensor pairs from (2, 8) to (8, 2) pF | at most 2e-3 | 1.39e-3, 1.57e-3 and 1.47e-3, extracted | every corner |
+| Ratiometric 5 pF reading, drift from -40 to 85 C, without the MIM's own temperature coefficient | at most 5 ppm/C | 1.02 ppm/C, extracted (the period itself drifts 27.7 ppm/C in the same run) | tt |
+| R1 / R2, sigma over 30 mismatch seeds | goal 0.15% | 0.020%, extracted mux | tt |
+| Periods after a select change until the period is within 0.05% | at most 2 | 2 at every corner, extracted, `signoff sim` of the select_change bench with its 0.25 ns step (the CI run's 0.5 ns step gave 5 at ff_hot; see below) | every corner |
+| R1 / R2 against 2, the mux alone (signoff/cap_mux.toml) | at most 0.05% | 0.037%, 0.034% and 0.041%, extracted | every corner |
+| Sensor branches' on-chip difference, the mux alone | at most 2 fF | 0.016 fF, extracted | every corner |
 
-The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS on
-commit 001b2b7, whose circuits and layout scripts are those of 481154e), with DRC in KLayout's deck and
-Magic's rules, LVS by netgen and a row of their own:
+Every locked row is met with sensor B fitted, and their margins before (stage 4, `signoff run` on commit
+481154e) and after (the run above) are:
+
+| Row | Before | Margin before | After | Margin after |
+|---|---|---|---|---|
+| Period at 5 pF, tt | 3.0650 us | 25 ns | 3.0682 us | 22 ns |
+| Supply power, tt | 238 uW | 62 uW | 263.6 uW | 36.4 uW |
+| Period sigma | 0.29% | 0.31 points | 0.32% | 0.28 points |
+| Nonlinearity, worst corner | 0.022% FS | 0.478% FS | 0.023% FS | 0.477% FS |
+| Supply change | 0.21% | 0.09 points | 0.069% | 0.231 points |
+| Drift | 36.9 ppm/C | 23.1 ppm/C | 29.4 ppm/C | 30.6 ppm/C |
+| Phase margin, least | 62.2 deg | 7.2 deg | 64.4 deg | 9.4 deg |
+| Start-up, worst corner | 17.8 us | 2.2 us | 17.8 us | 2.2 us |
+| Model agreement, worst corner | 0.021% | 0.479% | 0.028% | 0.472% |
+| Production count error, worst corner | 0.24 counts | 0.76 counts | 0.29 counts | 0.71 counts |
+
+The supply power rose by 26 uW because the amplifier's second stage now runs at 65 uA (from 50 uA) with
+a 0.35 pF Miller capacitor, which keeps 60 deg with the second sensor floating on AOUT. The same change
+lowered the supply change and the drift. That CI run ended SIGNOFF FAIL on two items of the
+new mode, both mended since in the benches alone. The select-change row gave 5 periods at
+ff_hot with the 0.5 ns step that every transient bench took; R2's short period scattered by up to 0.07%
+at that step. The deck now steps at 0.25 ns and judges against the mean of three settled periods, and
+gives 2 at every corner. The mode's
+fault (R2 wired with three units) was caught at tt and ff_hot, but at ss_cold the faulted R2's longer
+period left too few whole periods in the differential bench's reference run, which now lasts eight
+nominal periods; the bench on a patched copy at ss_cold then gives an error of 0.77.
+
+The jitter stretch row is not met. The estimate is dominated by the integrator's output noise that the
+comparator sees up to its own bandwidth, and the current sources' noise alone (about 200 ppm) is four
+times the row, which the datasheet shows from its equation, so it stays printed as unmet. The sensitivity
+of the nonlinearity to the sensor's pins is 0.075 to 0.086% FS with 2 pF from each pin to VSS and 0.015 to
+0.031% FS with 1 kOhm in series with the sensor, from the same run.
+
+The one-sided pin loads of the same run: 10 pF from CSN to VSS moves the 5 pF period by +1.55 to +1.65%
+over the corners, the same on CSP by +0.01 to +0.05%, but CSP is the integrator's output, where 1.81 pF
+in all (the fixture's 0.5 pF included) takes the least phase margin to 55 deg at ff_hot with a 10 pF
+sensor, and 2.18 pF on the unselected sensor's pin does the same (see the datasheet).
+
+The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS in the
+same CI run on commit 9a33c42), with DRC in KLayout's deck and Magic's rules, LVS by netgen and a row of
+their own:
 
 | Block | Width x height (um) | Aspect | Area (um2) | Own row, drawn and extracted |
 |---|---|---|---|---|
 | bias_mirror | 172.5 x 97.9 | 1.76 | 16,886 | IUP, IDN, IB_AMP and IB_CMP within 0.74% of 2 uA at every corner (limit 1%) |
-| integrator_amp | 59.2 x 32.2 | 1.84 | 1,906 | open-loop gain in the integrator's loop at least 61.5 dB (limit 60 dB) |
+| integrator_amp | 59.7 x 34.2 | 1.75 | 2,041 | open-loop gain in the integrator's loop at least 61.3 dB (limit 60 dB) |
 | comparator | 54.6 x 61.0 | 1.12 | 3,326 | 6.99 to 7.42 ns a threshold on the 0.4 V/us ramp (limit 7.5 ns) |
-| threshold_ladder | 88.2 x 76.6 | 1.15 | 6,753 | HIGH, VMID and LOW within 0.040% of 3/4, 1/2 and 1/4 of VREF, loaded and switching (limit 0.1%) |
+| threshold_ladder | 88.2 x 76.6 | 1.15 | 6,753 | HIGH, VMID and LOW within 0.039% of 3/4, 1/2 and 1/4 of VREF, loaded and switching (limit 0.1%) |
 | steering | 35.9 x 17.7 | 2.03 | 635 | current into IFORCE within 0.0009% of IUP and of IDN in each state (limit 0.5%) |
+| cap_mux | 143.4 x 135.6 | 1.06 | 19,452 | R1 / R2 within 0.041% of 2 (limit 0.05%) and the sensor branches within 0.016 fF (limit 2 fF), each branch's feedback capacitance with the others floating |
 
 The comparator misses its 6 ns budget by 1.4 ns at tt after three recorded attempts (doc/attempts/), and
 signoff/pending lists it.
 
-The test logic takes 3,706 um2 of sky130_fd_sc_hd cells in a 10,039 um2 die (flow bench, same run).
+The test logic takes 7,392 um2 of sky130_fd_sc_hd cells in a 20,585 um2 die (flow bench, same run),
+twice the 11-bit counter's area.
 
 ## View status
 
@@ -80,7 +123,7 @@ The test logic takes 3,706 um2 of sky130_fd_sc_hd cells in a 10,039 um2 die (flo
 | comparator | yes | yes | yes | clean | match | yes | yes | offsets, delays | | |
 | threshold_ladder | yes | yes | yes | clean | match | yes | yes | taps | | |
 | steering | yes | yes | yes | clean | match | yes | yes | currents, delays | | |
-| cap_mux | yes | yes | no | | | | | Cp | | |
+| cap_mux | yes | yes | yes | clean | match | yes | yes | Cp and feedback capacitance per branch | | |
 | capfreq (top level) | yes | yes | no | | | | | whole period | | |
 | capfreq_test (test logic) | | Icarus, d_cosim | | | | | | | yes | sky130hd, routed |
 
@@ -111,10 +154,13 @@ On a fresh machine, from the project's root:
 | `make trapezoidal`, `make resolution` | trapezoidal integration beside Gear, and the period figures against a half-step rerun |
 | `make loop-step` | the integrator loop's settling after each reversal of the current into the sensor |
 | `make plots` | reruns the benches behind the datasheet's plots and renders the drawn layouts into doc/plots/ |
+| `make differential-pins` | the differential bench at tt with 2 pF from each sensor pin to VSS, the sensitivity that the datasheet quotes; the differential row then misses by design, so the target exits non-zero |
 | `make gradient` | the mirror's outputs and the pairs' offsets under a linear threshold gradient, for the arrangement of commit 52b050d and the present one |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. The targets after `make test`
-run outside CI, and their results are recorded in doc/.
+run outside CI, and their results are recorded in doc/. On 8 cores `.ci/run` took 39.7 minutes wall
+(164 CPU minutes) on commit 9a33c42, over the 30 minutes we aim at: the differential bench (twelve
+transients a corner) and its fault's rerun at every corner take most of it.
 
 ## How it works
 
@@ -215,9 +261,11 @@ that runs its own decks or tools in the run folder.
 | flow | route_violations and the four slacks | flow/run.py: the stock ORFS flow on sky130hd, then the routing violations and the slacks by corner |
 
 The linearity bench also runs the sensor with 2 pF on each pin, with 1 kOhm in series, and at 5 pF with
-10 pF more on CSN alone and on CSP alone, and the stability bench sweeps the capacitance on CSP for the
-largest value that keeps 55 and 60 deg. The conversion and linearity benches print each block's supply
-current and the bias nodes at the end of the first period. The transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity. The
+10 pF more on CSN alone and on CSP alone, and the stability bench selects each of the four branches with
+both sensors at 10 pF and sweeps the capacitance on CSP and on the unselected pin CSNB for the largest
+value that keeps 55 and 60 deg. The conversion and linearity benches print each block's supply
+current and the bias nodes at the end of the first period. The transient benches step at 0.5 ns, which a half-step rerun moves by 0.002% FS in nonlinearity,
+except the select-change bench, which judges R2's 1.4 us period to 0.05% and steps at 0.25 ns. The
 mismatch-split and loop-step decks and the block-run decks run only from the make targets.
 
 ## Model
@@ -227,29 +275,37 @@ the model bench takes every parameter from a block run at the corner under test.
 measures the two source currents through the mirror and the steering into 0.6 V, threshold.sp the ladder's
 taps and the comparator's trip points, ramps.sp the delay from each trip point to the current's reversal
 on the ramps of 2 to 10 pF (timed by the charge moved, so that the switches' charge counts), and
-amplifier.sp the amplifier's differential gain, unity-gain frequency and the capacitance of the virtual
-ground. converter.sp then runs the whole converter at 5 pF, and the bench prints the model's error
+amplifier.sp the amplifier's differential gain and unity-gain frequency, and plates.sp each branch's
+capacitance on the virtual ground (AOUT bootstrapped) and its feedback capacitance. converter.sp then runs the whole converter at 5 pF, and the bench prints the model's error
 against it. The jitter is an estimate from .noise in the same runs (see the datasheet), and pytest checks
-the model on cases with known answers, among them the sqrt 6 of three weighted decisions.
+the model on cases with known answers, among them the sqrt 6 of three weighted decisions. The model also
+forms the readings of the differential mode (N0, the ratiometric C and D) from four counts, carries each
+branch's own plate capacitance in its loop term, and prints its D beside the differential bench's and the
+noise of a reading of 16 and 4096 periods.
 
 ## Test logic
 
 rtl/capfreq_test.sv is a reciprocal counter. start is a level held until done; the oscillator side samples
-it through two flops, discards two periods and opens a gate for 16, and the clock side counts 10 MHz clocks
-while the synchronised gate is high. count and pass hold until start falls. A low start clears the
-oscillator side at once and the clock side at the next edge, so a one-clock low after done starts a fresh
-measurement. An 11-bit saturating counter and a time-out of 4095 clocks end an overflow or a flat
-oscillator with pass low. tb/capfreq_test_tb.sv checks 61 conditions around the model's nominal period of
-3.0 us (480 counts), among them the window's bounds, a one-clock start, a start mid-period, restarts on a
-good and a 23 us die and reset mid-measurement. flow/ holds the ORFS configuration (slow and fast Liberty,
+it through two flops, discards two periods and opens a gate for 2^periods_log2 periods (16 to 4096, 16 in
+production test), and the clock side counts 10 MHz clocks while the synchronised gate is high. count and
+pass hold until start falls. A low start clears the oscillator side at once and the clock side at the next
+edge, so a one-clock low after done starts a fresh measurement. A periods_log2 outside 4 to 12 is refused
+with done, count zero and pass low. An 18-bit saturating counter and a time-out of 2^(periods_log2 + 8) - 1
+clocks end an overflow or a flat oscillator with pass low. tb/capfreq_test_tb.sv checks 129 conditions
+around the model's nominal period of 3.0 us (480 counts at 16 periods), among them the window's bounds at
+16 and 4096 periods, a one-clock start, a start mid-period, restarts on a good and a 23 us die, reset
+mid-measurement, every refused length, the 18-bit limit, a 10 pF sensor at ss_cold over 4096 periods and
+a select change between two measurements. The production bench's co-simulation wrapper ties periods_log2
+to 4. flow/ holds the ORFS configuration (slow and fast Liberty,
 5% derate, hold margin and timing repair after the clock tree) and flow/run.py, which runs it under the
 run folder and reads its reports.
 
 ## Open items
 
-Every locked row is met and every part of the specification is built. signoff/pending lists the
-comparator's delay, 7.40 ns a threshold at tt against the plan's budget of 6 ns, with its three attempts
-in doc/attempts/. The jitter stretch row is printed as unmet (620 to 871 ppm against 50, an estimate). Not built: the
-differential sensor input with a second reference branch, which the specification names as later work.
+Every locked row is met with sensor B fitted, and the differential mode (the four-branch mux, drawn, the
+readings, the measurement length and their rows) is built. signoff/pending lists the comparator's delay,
+7.40 ns a threshold at tt against the plan's budget of 6 ns, with its three attempts in doc/attempts/. The
+jitter stretch row is printed as unmet (603 to 841 ppm against 50, an estimate). The repairs that the
+review of the redrawn core found (stage 6) and the converter drawn as one macro (stage 7) are not built.
 The design review table, with the run or test that covers each case, the failure notes, the block-run
 record, the crossing record and the datasheet are in doc/.

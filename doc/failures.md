@@ -212,6 +212,26 @@ bus level now sits 0.5 um off the diffusion edge instead of 0.4 um.
 which gave DRC errors and left PRE1 and PRE2 open in LVS. The stub now takes the lower and the upper of its
 two heights in order.
 
+**cap_mux: R2's plate shorted to the ground strip.** The first LVS of the mux failed with R2's plate on
+VSS. The ground strip's via3 stitches ran the whole metal3 strip, including under the gap in metal4 where
+R2's riser crosses. The stitches now sit only under metal4.
+
+**cap_mux: every branch's switches added the same fixed charge.** With full source and drain metal on the
+switches, R1 / R2 came out 0.063% from 2, over the mux's 0.05% row. Each floating branch's switches
+couple its plate into INN and IFORCE by about 1.2 fF, the same in every branch, so it is not ratioed.
+Metal1 on the switches' source and drain now covers the middle 10% of each column (the generator's
+viasrc and viadrn), which brought the error to 0.036%, for about 50 Ohm more on the 1 kOhm sense switch.
+When compacting the block moved R1's strap over XF1's IFORCE terminal the error rose to 0.040%; both
+plates now come in from above and drop onto the middle of their runs.
+
+**cap_mux: the extracted reference 4.5% high.** The first drawn mux extracted R1 at 5.225 pF against the
+schematic's 5.000 pF, and the production count at ss_cold would have risen from 549 to about 573, over
+the 570 window. The kit's Magic tech file keeps the MIM's top plate on a plane of its own, so the
+extraction counts metal4 over metal3 through it (84 aF/um2, about 52 fF a unit with the generator's full
+top-plate contact), which the plate shields in silicon. Each unit is now contacted by one 0.33 um metal4
+strip (ccov 1.31), and the straps land on the strips. About 5 fF a unit remains, 0.46% on R1 at tt, most
+of it the fringe along the strip, which the contact's full length keeps.
+
 ## Converter
 
 **Comparator three times slower in the loop than on its bench.** The conversion run at tt gave 3.086 us, only
@@ -275,6 +295,18 @@ values made before its loop, and every run after the first got an empty value. E
 current plot, and the vector stayed in the old one. The loop now runs over the values themselves (every
 pair sums to 10 pF, so sensor B's value is computed from A's).
 
+**Select change judged on the time step's scatter.** The first sign-off run counted 5 periods after
+REFSEL at ff_hot, against 2 at tt and ss_cold. R2's 1.39 us periods scattered by 0.3 to 0.7 ns at the
+0.5 ns step, up to 0.07% of the period, and the settled value was a single period. A rerun at 0.25 ns
+counted 2. The select-change deck now steps at 0.25 ns, and the settled value is the mean of the last
+three whole periods of each segment.
+
+**Mode fault not caught at one corner.** In the first sign-off run the fault that wires R2 with three
+units took D's error to 0.60 at tt and 0.47 at ff_hot, but at ss_cold R2's period (2.6 us with the
+faulted 3.75 pF and the corner's high MIM) left only three whole periods in a reference run sized for
+2.5 pF, and the post step, which averages four, refused it. The reference runs now last eight nominal
+periods, so the MIM's corner spread and a miswired reference still leave four.
+
 ## Model
 
 **Amplifier's bandwidth read against INN alone.** The first amplifier run took the open-loop gain as
@@ -295,6 +327,15 @@ agreed within 0.005% at tt, 0.035% at ss_cold and 0.009% at ff_hot.
 held at its trip point, showed spikes up to 0.2 V/sqrt(Hz): the chain's gain there is too large for a clean
 quotient in .noise. The noise is now referred through the preamplifier's differential output.
 
+**Cp read 3% low in the model.** The amplifier deck's VREF source carries an AC magnitude for its noise
+run, and that also drove VMID during the Cp run, so Cp read 0.616 pF instead of 0.636 pF. Cp now comes
+from the mux run (plates.sp), where VREF is DC only, each branch in turn with AOUT bootstrapped. The
+period moves by about 0.1 ns.
+
+**False difference between the sensor branches.** The mux run first injected through 1 F capacitors, and
+the solver's rounding showed as a 0.4 fF difference between sensors A and B at 10 to 100 kHz. The
+injection capacitors are now 1 mF, and the current is divided by v(INN).
+
 ## Production bench
 
 **A bridge's unknown state counted as an edge.** The first production run at tt counted 327 where the
@@ -306,3 +347,20 @@ way in (0 to X) and on the way out (X to 1). Every bridge now has one threshold 
 cannot step back, and the shim reports a time reversal (3 ps at tt in the first run). Against a 100 ns
 clock with 1 ns edges that is harmless, so the bench accepts reversals of up to 50 ps, prints their
 number and the largest, and fails above that.
+
+**Widened co-simulation wrapper gave no result.** With the count and windows at 18 bits, the production
+run at tt never raised done. ngspice's Icarus shim keeps one 32-bit value a port, and on the wrapper's
+40-bit input vector bits 32 to 39 (clk, rst_n, start and osc) never reached the logic. A small deck with
+ideal sources showed the 40-bit wrapper dead and a split one counting 480. The wrapper's inputs are now
+three ports of at most 32 bits, in the deck's pin order.
+
+**A start register both clear and enable.** Verilator flagged run (SYNCASYNCNET) as the oscillator side's
+asynchronous clear and the clock side's enable for loading the length. The clock side now has its own
+copy, started.
+
+**Select-change testbench case could not fail.** The oscillator's period stepped cleanly between two
+measurements, and the partial period always fell before the start synchroniser's first edge, so the case
+passed with one discarded period or none. The case now models settling (the period in progress is
+partial and the next three are half a period longer), and with one fewer discarded period the count
+comes out 8 high.
+
