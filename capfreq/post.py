@@ -285,8 +285,9 @@ def ratiometric():
     if max(sensor) - min(sensor) < 1e-6 * min(sensor):
         raise WaveformError("sensor A's period is the same at every temperature")
     figure("raw_drift_ppm_per_c", drift_ppm_per_c(DRIFT_TEMPS, sensor))
-    # the kit's MIM has no temperature coefficient, so the reference's own drift is not in this figure
     figure("drift_ppm_per_c", drift_ppm_per_c(DRIFT_TEMPS, readings))
+    print("note: the kit's MIM model has no temperature coefficient, so drift_ppm_per_c leaves out the "
+          "reference's own drift", file=sys.stderr)
 
 
 # a period counts as settled within this fraction of the last whole period before the next change
