@@ -339,7 +339,7 @@ The differential mode
 ---------------------
 
 These cases come from the same reading of the plan for the differential mode. Their runs are on commit
-9a33c42, where all six leaf blocks are drawn and extracted and sensor B is fitted in every bench. "The
+28353c5, where all six leaf blocks are drawn and extracted and sensor B is fitted in every bench. "The
 sign-off run" in this table is ``signoff run signoff/capfreq.toml`` on that commit, run by ``.ci/run`` on a
 fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in the same CI run.
 
@@ -359,10 +359,11 @@ fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in th
      - The differential row holds the error to 2e-3 with the fixture's 0.5 pF pins. The model carries each
        branch's capacitance on the virtual ground (0.64 pF with a sensor, 0.25 pF with R1 and 0.17 pF
        with R2 at tt, from its own mux run) and predicts D. The sensitivity to 2 pF pins is recorded.
-     - Sign-off run: largest error 1.39e-3, 1.57e-3 and 1.47e-3 at tt, ss_cold and ff_hot, D at (2, 8) pF
-       -0.59861 against the model's -0.59848 at tt. With 2 pF from each pin to VSS 6.1e-3 in the model at
-       every corner and 6.06e-3 on the transistors at tt (the differential bench with cpin = 2e-12, as
-       ``make differential-pins`` runs it, on the circuits and deck of commit 9a33c42)
+     - Sign-off run: largest error 1.53e-3, 1.54e-3 and 1.58e-3 at tt, ss_cold and ff_hot, D at (2, 8) pF
+       -0.59847 against the model's -0.59848 at tt. With 2 pF from each pin to VSS 6.1e-3 in the model at
+       every corner and 5.99e-3 on the transistors at tt (the differential bench with cpin = 2e-12, as
+       ``make differential-pins`` runs it, from ``python3 doc/plots/plots.py differential`` on commit
+       28353c5)
    * - 30
      - The unselected sensor floats on AOUT and took the least phase margin to 56.0 deg (ff_hot, 10 pF,
        extracted amplifier), under the 60 deg goal.
@@ -380,11 +381,10 @@ fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in th
        "make layout". The mode's own fault, R2 wired with three units, is planted the same way and aimed at
        the differential row.
      - Sign-off run's faults check: reference_plates_on_vss fails phase_margin (50.3 deg at ff_hot, 10 pF,
-       four of six runs under 55 deg). r2_three_units took D's error to 0.60 at tt and 0.47 at ff_hot, but
-       at ss_cold R2's longer period left the reference run three whole periods where the post step
-       averages four, so that run gave no value and the fault was reported as not caught. The reference
-       runs now last eight nominal periods, and ``signoff sim`` of the differential bench on a patched copy
-       at ss_cold gives an error of 0.77. The mux's own run catches both on its ratio row (33.3% and 50%)
+       four of six runs under 55 deg). r2_three_units takes D's error to 0.60, 0.77 and 0.47 at tt,
+       ss_cold and ff_hot. In the first CI run, on commit 9a33c42, R2's longer period at ss_cold left the
+       reference run three whole periods where the post step averages four, so that run gave no value and
+       the fault was reported as not caught; the reference runs now last eight nominal periods. The mux's own run catches both on its ratio row (33.3% and 50%)
    * - 33
      - In a drawn mux any fixed coupling from a switched plate to AOUT, or to a floating plate, adds to that
        branch's capacitance and is not ratioed.

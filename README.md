@@ -20,7 +20,7 @@ Python model predicts the period from the blocks' own runs.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/capfreq.toml` on commit 9a33c42, run by `.ci/run` on a
+Every figure below comes from `signoff run signoff/capfreq.toml` on commit 28353c5, run by `.ci/run` on a
 fresh clone, unless a line says otherwise. All six leaf blocks are drawn, and every row simulates their
 capacitance extraction ("extracted" below). The top level's wires stay schematic with their estimated
 loads. Sensor B (5 pF, 0.5 pF from CSNB to VSS) is fitted in every bench, and every row of the
@@ -50,10 +50,10 @@ The differential mode's rows are the project's own:
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | \|D\| with both sensors at 5 pF | at most 2e-4 | 3.5e-5, 0.8e-5 and 5.7e-5, extracted | every corner |
-| Largest error of D at five sensor pairs from (2, 8) to (8, 2) pF | at most 2e-3 | 1.39e-3, 1.57e-3 and 1.47e-3, extracted | every corner |
+| Largest error of D at five sensor pairs from (2, 8) to (8, 2) pF | at most 2e-3 | 1.53e-3, 1.54e-3 and 1.58e-3, extracted | every corner |
 | Ratiometric 5 pF reading, drift from -40 to 85 C, without the MIM's own temperature coefficient | at most 5 ppm/C | 1.02 ppm/C, extracted (the period itself drifts 27.7 ppm/C in the same run) | tt |
 | R1 / R2, sigma over 30 mismatch seeds | goal 0.15% | 0.020%, extracted mux | tt |
-| Periods after a select change until the period is within 0.05% | at most 2 | 2 at every corner, extracted, `signoff sim` of the select_change bench with its 0.25 ns step (the CI run's 0.5 ns step gave 5 at ff_hot; see below) | every corner |
+| Periods after a select change until the period is within 0.05% | at most 2 | 2 at every corner, extracted | every corner |
 | R1 / R2 against 2, the mux alone (signoff/cap_mux.toml) | at most 0.05% | 0.037%, 0.034% and 0.041%, extracted | every corner |
 | Sensor branches' on-chip difference, the mux alone | at most 2 fF | 0.016 fF, extracted | every corner |
 
@@ -73,16 +73,16 @@ Every locked row is met with sensor B fitted, and their margins before (stage 4,
 | Model agreement, worst corner | 0.021% | 0.479% | 0.028% | 0.472% |
 | Production count error, worst corner | 0.24 counts | 0.76 counts | 0.29 counts | 0.71 counts |
 
-The supply power rose by 26 uW because the amplifier's second stage now runs at 65 uA (from 50 uA) with
-a 0.35 pF Miller capacitor, which keeps 60 deg with the second sensor floating on AOUT. The same change
-lowered the supply change and the drift. That CI run ended SIGNOFF FAIL on two items of the
-new mode, both mended since in the benches alone. The select-change row gave 5 periods at
-ff_hot with the 0.5 ns step that every transient bench took; R2's short period scattered by up to 0.07%
-at that step. The deck now steps at 0.25 ns and judges against the mean of three settled periods, and
-gives 2 at every corner. The mode's
-fault (R2 wired with three units) was caught at tt and ff_hot, but at ss_cold the faulted R2's longer
-period left too few whole periods in the differential bench's reference run, which now lasts eight
-nominal periods; the bench on a patched copy at ss_cold then gives an error of 0.77.
+The supply power rose by 26 uW because the amplifier's second stage now runs at 65 uA (from 50 uA) with a
+0.35 pF Miller capacitor, which keeps 60 deg with the second sensor floating on AOUT. The same change
+lowered the supply change and the drift. The first CI run of the mode, on commit 9a33c42, ended SIGNOFF
+FAIL on two of its items, both mended in the benches alone before the run above. The select-change row
+gave 5 periods at ff_hot with the 0.5 ns step that every transient bench took; R2's short period
+scattered by up to 0.07% at that step. The deck now steps at 0.25 ns and judges against the mean of three
+settled periods, and gives 2 at every corner. The mode's fault (R2 wired with three units) was caught at
+tt and ff_hot, but at ss_cold the faulted R2's longer period left too few whole periods in the
+differential bench's reference run, which now lasts eight nominal periods. In the run above the fault's
+largest error of D is 0.60, 0.77 and 0.47 at tt, ss_cold and ff_hot, against the row's 2e-3.
 
 The jitter stretch row is not met. The estimate is dominated by the integrator's output noise that the
 comparator sees up to its own bandwidth, and the current sources' noise alone (about 200 ppm) is four
@@ -96,7 +96,7 @@ in all (the fixture's 0.5 pF included) takes the least phase margin to 55 deg at
 sensor, and 2.18 pF on the unselected sensor's pin does the same (see the datasheet).
 
 The drawn blocks each pass their own configuration (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS in the
-same CI run on commit 9a33c42), with DRC in KLayout's deck and Magic's rules, LVS by netgen and a row of
+same CI run on commit 28353c5), with DRC in KLayout's deck and Magic's rules, LVS by netgen and a row of
 their own:
 
 | Block | Width x height (um) | Aspect | Area (um2) | Own row, drawn and extracted |
@@ -158,9 +158,11 @@ On a fresh machine, from the project's root:
 | `make gradient` | the mirror's outputs and the pairs' offsets under a linear threshold gradient, for the arrangement of commit 52b050d and the present one |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. The targets after `make test`
-run outside CI, and their results are recorded in doc/. On 8 cores `.ci/run` took 39.7 minutes wall
-(164 CPU minutes) on commit 9a33c42, over the 30 minutes we aim at: the differential bench (twelve
-transients a corner) and its fault's rerun at every corner take most of it.
+run outside CI, and their results are recorded in doc/. On 8 cores `.ci/run` took 26.0 minutes wall
+(110 CPU minutes) on a fresh clone of commit 28353c5, inside the 30 minutes we aim at; the first run of
+the differential mode, on commit 9a33c42, took 39.7 minutes wall (164 CPU minutes). The
+differential bench (twelve transients a corner) and its fault's rerun at every corner take most
+of it.
 
 ## How it works
 

@@ -23,7 +23,7 @@ ratiometrically, over 16 to 4096 periods. Nothing is trimmed, so every error bel
 
 ## Where the figures come from
 
-Every figure is from `signoff run signoff/capfreq.toml` on commit 9a33c42, run by `.ci/run` on a fresh
+Every figure is from `signoff run signoff/capfreq.toml` on commit 28353c5, run by `.ci/run` on a fresh
 clone, unless a line says otherwise. "Extracted" means the converter at transistor level with all six leaf
 blocks drawn and capacitance-extracted, and the top level's wires schematic with estimated wire loads.
 Sensor B (5 pF, 0.5 pF from CSNB to VSS) is fitted in every bench and sensor A selected unless a line says
@@ -207,9 +207,9 @@ capfreq/model.py has both readings as functions, and they refuse counts that put
 the offset.
 
 As an example, at tt with C_A = 2 pF and C_B = 8 pF, a measurement of 4096 periods at 10 MHz gives
-A = 51,860, B = 199,581, R1 = 126,122 and R2 = 64,228 counts (the differential bench's periods times
-40,960). Then N0 = 2,334, D = -147,721 / 246,773 = -0.59861 against the true -0.6, and the ratiometric
-readings are 2.0004 pF for A and 7.967 pF for B, in units of R1.
+A = 51,860, B = 199,581, R1 = 126,121 and R2 = 64,213 counts (the differential bench's periods times
+40,960). Then N0 = 2,305, D = -147,721 / 246,831 = -0.59847 against the true -0.6, and the ratiometric
+readings are 2.0012 pF for A and 7.966 pF for B, in units of R1.
 
 What remains in D is the converter's nonlinearity, the charge each branch's switches inject and the 1/C
 part of the loop lag, L Cp / C with L near 20 ns. Cp is each branch's own capacitance on the virtual
@@ -220,10 +220,10 @@ grows with the pins' capacitance to VSS.
 | Figure | tt | ss_cold | ff_hot | Row or goal | Source |
 |---|---|---|---|---|---|
 | \|D\| with both sensors at 5 pF | 3.5e-5 | 0.8e-5 | 5.7e-5 | at most 2e-4 | extracted |
-| Largest error of D at (5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5), (8, 2) pF | 1.39e-3 | 1.57e-3 | 1.47e-3 | at most 2e-3 | extracted |
-| D at (2, 8) pF (true -0.6) | -0.59861 | -0.59843 | -0.59858 | | extracted |
+| Largest error of D at (5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5), (8, 2) pF | 1.53e-3 | 1.54e-3 | 1.58e-3 | at most 2e-3 | extracted |
+| D at (2, 8) pF (true -0.6) | -0.59847 | -0.59846 | -0.59847 | | extracted |
 | D at (2, 8) pF, model | -0.59848 | -0.59836 | -0.59849 | | model |
-| Largest error of D, 2 pF from each pin to VSS | 6.06e-3 | | | recorded | extracted, the bench as `make differential-pins` runs it |
+| Largest error of D, 2 pF from each pin to VSS | 5.99e-3 | | | recorded | extracted, the bench as `make differential-pins` runs it |
 | Largest error of D, 2 pF pins, model | 6.11e-3 | 6.07e-3 | 6.06e-3 | | model |
 | Ratiometric 5 pF reading, drift from -40 to 85 C (ppm/C) | 1.02 | | | at most 5, tt | extracted |
 | Sensor A's period, drift over the same run (ppm/C) | 27.7 | | | | extracted |
@@ -235,13 +235,13 @@ grows with the pins' capacitance to VSS.
 | Reading noise at 4096 periods, an estimate (ppm rms) | 17.0 | 16.7 | 18.3 | | model |
 | Count step at 16 and 4096 periods (ppm) | 2037, 7.96 | 2041, 7.97 | 2038, 7.96 | | model |
 
-The figures come from `signoff run signoff/capfreq.toml` on commit 9a33c42, the mux's own rows from
+The figures come from `signoff run signoff/capfreq.toml` on commit 28353c5, the mux's own rows from
 `signoff run signoff/cap_mux.toml` in the same CI run, the 2 pF sensitivity from the differential bench
-with cpin = 2e-12 (as `make differential-pins` runs it, which exits non-zero because the row then
-misses by design) on the circuits and deck of that commit, and the select change from `signoff sim` of the select_change bench at
-each corner with the 0.25 ns step that the deck takes since. The kit's MIM model has no temperature
-coefficient, so the ratiometric drift leaves out the reference's own drift. The kit's MIM mismatch gives
-each 1.25 pF unit far less spread than the 0.11% of our budget, so the ratio's spread is 0.020%.
+with cpin = 2e-12 on the circuits and deck of that commit (`python3 doc/plots/plots.py differential`,
+whose run is the bench as `make differential-pins` runs it; that target exits non-zero because the row
+then misses by design). The kit's MIM model has no temperature coefficient, so the ratiometric drift
+leaves out the reference's own drift. The kit's MIM mismatch gives each 1.25 pF unit far less spread than
+the 0.11% of our budget, so the ratio's spread is 0.020%.
 
 The reading's noise is the period jitter accumulated over the measurement, not the count step. The model
 sums the periods of a measurement: each decision's error moves every later edge, so N periods carry
@@ -307,7 +307,7 @@ fourteen times quieter (681 against 50 ppm at tt).
 | cap_mux | 143.4 x 135.6 | 19,452 | drawn, DRC and LVS clean |
 | capfreq_test (test logic) | | 7,392 of standard cells, taps included and fill left out, in a 20,585 um2 die | OpenROAD flow, sky130_fd_sc_hd |
 
-The block areas are the bounding boxes of their GDS from `make layout` on commit 9a33c42, as their own
+The block areas are the bounding boxes of their GDS from `make layout` on commit 28353c5, as their own
 sign-off runs in the same CI run report them. The mux is mostly its reference array: twenty 24.85 um MIM
 units (six used, fourteen dummies) take about 15,000 um2. The logic's area is the flow bench's cell area
 in the sign-off run above and the die of that flow; it doubled from the 11-bit counter's 3,706 um2 with
