@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .post import nonlinearity_pct as line_deviation_pct
+from . import post
 
 
 # mux branches: sensor A, sensor B, the 5 pF reference R1 and the 2.5 pF reference R2
@@ -173,7 +173,7 @@ def period(blocks, capacitance, branch="a"):
 
 def nonlinearity_pct(blocks, capacitances):
     """Largest deviation of the model's periods from their least-squares line, in % of the span."""
-    return line_deviation_pct(capacitances, [period(blocks, c) for c in capacitances])
+    return post.nonlinearity_pct(capacitances, [period(blocks, c) for c in capacitances])
 
 
 # Jitter. A decision error d_k at crossing k lengthens the half period that ends there and the next

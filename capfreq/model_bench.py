@@ -15,14 +15,13 @@ import numpy as np
 
 from . import model
 from .period import WaveformError, load, settled_period
-from .post import figure
+from .post import DIFFERENTIAL_PAIRS, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SENSOR = 5e-12
 LINEARITY_PF = [2, 4, 6, 8, 10]
-# sensor pairs (C_A, C_B) in pF for the differential reading, and the lengths of a reading in periods
-DIFFERENTIAL_PF = [(5, 5), (2, 8), (3.5, 6.5), (6.5, 3.5), (8, 2)]
+# the lengths of a reading in periods
 READING_PERIODS = [16, 4096]
 PRODUCTION = ROOT / "benches" / "production.sp"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -191,7 +190,7 @@ def differential_errors(blocks, feedback):
     references' ratio enter as drawn.
     """
     readings = {}
-    for a_pf, b_pf in DIFFERENTIAL_PF:
+    for a_pf, b_pf in DIFFERENTIAL_PAIRS:
         sensor_a = a_pf * 1e-12 + feedback["a"] - SENSOR
         sensor_b = b_pf * 1e-12 + feedback["b"] - SENSOR
         d = model.predicted_differential(blocks, sensor_a, sensor_b, feedback["r1"], feedback["r2"])

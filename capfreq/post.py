@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from . import model
 from .period import WaveformError, average_over_periods, crossings, load, settled_period
 
 LINEARITY_PF = [2, 4, 6, 8, 10]
@@ -231,37 +232,16 @@ def pin_sweep(sweep, first):
             print(f"no {sweep}_largest_pf_for_{margin}_deg: {error}", file=sys.stderr)
 
 
-def offset(r1, r2):
-    """N0 = 2 R2 - R1: the count at zero capacitance, from the 5 pF and 2.5 pF references."""
-    return 2 * r2 - r1
-
-
-def differential_reading(a, b, r1, r2):
-    """D = (A - B) / (A + B - 2 N0), which reads (C_A - C_B) / (C_A + C_B)."""
-    n0 = offset(r1, r2)
-    if r1 <= n0 or a + b - 2 * n0 <= 0:
-        raise ValueError(f"counts A {a:.6g}, B {b:.6g}, R1 {r1:.6g}, R2 {r2:.6g} put the offset at or above a reading")
-    return (a - b) / (a + b - 2 * n0)
-
-
-def ratiometric_reading(a, r1, r2, reference_pf=5.0):
-    """C = 5 pF (A - N0) / (R1 - N0)."""
-    n0 = offset(r1, r2)
-    if r1 <= n0:
-        raise ValueError(f"R1 {r1:.6g} at or below the offset {n0:.6g}")
-    return reference_pf * (a - n0) / (r1 - n0)
-
-
 def differential():
     vdd = corner_vdd()
     r1, r2 = settled_periods([("r1", "differential_r1.txt"), ("r2", "differential_r2.txt")], vdd, DIFFERENTIAL_PERIODS)
-    figure("offset_us", offset(r1, r2) * 1e6)
+    figure("offset_us", model.offset(r1, r2) * 1e6)
     errors = []
     for capacitance_a, capacitance_b in DIFFERENTIAL_PAIRS:
         name = f"{capacitance_a:g}_{capacitance_b:g}".replace(".", "p")
         a, b = settled_periods([(f"a_{name}", f"differential_{capacitance_a:g}_0.txt"),
                                 (f"b_{name}", f"differential_{capacitance_a:g}_1.txt")], vdd, DIFFERENTIAL_PERIODS)
-        reading = differential_reading(a, b, r1, r2)
+        reading = model.differential(a, b, r1, r2)
         exact = (capacitance_a - capacitance_b) / (capacitance_a + capacitance_b)
         figure(f"d_{name}", reading)
         figure(f"d_error_{name}", reading - exact)
@@ -279,7 +259,7 @@ def ratiometric():
         a, r1, r2 = settled_periods([(f"{branch}_{name}", f"ratiometric_{temp}_{branch}.txt")
                                      for branch in ["a", "r1", "r2"]], vdd, DIFFERENTIAL_PERIODS)
         sensor.append(a)
-        readings.append(ratiometric_reading(a, r1, r2))
+        readings.append(1e12 * model.ratiometric(a, r1, r2))
         figure(f"reading_{name}_pf", readings[-1])
     # a deck that lost its temperature gives equal periods and a drift of zero
     if max(sensor) - min(sensor) < 1e-6 * min(sensor):

@@ -177,6 +177,25 @@ def test_straight_counts_give_d_and_c_exactly():
     assert model.differential(a, b, r1, r2) == 0
 
 
+@pytest.mark.parametrize("per_pf, offset", [(0.6, 0.05), (0.9, 0.05), (0.6, 0.3)])
+def test_differential_reading_cancels_gain_and_offset(per_pf, offset):
+    def count(picofarads):
+        return per_pf * picofarads + offset
+
+    a, b, r1, r2 = count(2), count(8), count(5), count(2.5)
+    assert model.offset(r1, r2) == pytest.approx(offset)
+    assert model.differential(a, b, r1, r2) == pytest.approx(-0.6, abs=1e-12)
+    assert model.differential(b, a, r1, r2) == pytest.approx(0.6, abs=1e-12)
+    assert model.ratiometric(count(3.5), r1, r2) == pytest.approx(3.5e-12)
+
+
+def test_readings_refuse_counts_under_the_offset():
+    with pytest.raises(ValueError):
+        model.differential(1.0, 1.0, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        model.ratiometric(3.0, 2.0, 2.0)
+
+
 def test_ideal_blocks_give_d_exactly():
     for a_pf, b_pf in [(2, 8), (3.5, 6.5), (5, 5), (8, 2)]:
         d = model.predicted_differential(ideal(), a_pf * 1e-12, b_pf * 1e-12, 5e-12, 2.5e-12)

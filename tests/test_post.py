@@ -266,27 +266,10 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
         main(["nosuchbench"])
 
 
-# readings of the differential mode
+# the differential mode's benches; the readings themselves are capfreq.model's, tested in test_model
 
 def count(picofarads, per_pf=0.6, offset=0.05):
     return per_pf * picofarads + offset
-
-
-@pytest.mark.parametrize("per_pf, offset", [(0.6, 0.05), (0.9, 0.05), (0.6, 0.3)])
-def test_differential_reading_cancels_gain_and_offset(per_pf, offset):
-    a, b = count(2, per_pf, offset), count(8, per_pf, offset)
-    r1, r2 = count(5, per_pf, offset), count(2.5, per_pf, offset)
-    assert post.offset(r1, r2) == pytest.approx(offset)
-    assert post.differential_reading(a, b, r1, r2) == pytest.approx(-0.6, abs=1e-12)
-    assert post.differential_reading(b, a, r1, r2) == pytest.approx(0.6, abs=1e-12)
-    assert post.ratiometric_reading(count(3.5, per_pf, offset), r1, r2) == pytest.approx(3.5)
-
-
-def test_differential_reading_refuses_counts_under_the_offset():
-    with pytest.raises(ValueError):
-        post.differential_reading(1.0, 1.0, 1.0, 1.0)
-    with pytest.raises(ValueError):
-        post.ratiometric_reading(3.0, 2.0, 2.0)
 
 
 def write_square(folder, name, period):

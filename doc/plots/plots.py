@@ -17,7 +17,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from capfreq.period import load, settled_period  # noqa: E402
-from capfreq.post import DIFFERENTIAL_PAIRS, DIFFERENTIAL_PERIODS, DRIFT_TEMPS, LINEARITY_PF, differential_reading  # noqa: E402
+from capfreq.model import differential as differential_reading  # noqa: E402
+from capfreq.post import DIFFERENTIAL_PAIRS, DIFFERENTIAL_PERIODS, DRIFT_TEMPS, LINEARITY_PF  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 WORK = ROOT / "build" / "plots"
