@@ -10,27 +10,27 @@ XC5 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 XC6 AOUT R2PLATE sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 
 * R1 selected while REFSEL is high and BSEL low
-* passes 0.6 V, 2 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, the 2 uA ramp current either way, 2 kOhm (4 mV)
 XF1 IFORCE ON_R1 R1PLATE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
-* passes 0.6 V, 1 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, no DC current (INN is the amplifier's gate), 1 kOhm
 XN1 R1PLATE ON_R1 INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
 * sensor A selected while REFSEL and BSEL are low
-* passes 0.6 V, 2 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, the 2 uA ramp current either way, 2 kOhm (4 mV)
 XF2 IFORCE ON_A CSN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
-* passes 0.6 V, 1 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, no DC current (INN is the amplifier's gate), 1 kOhm
 XN2 CSN ON_A INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
 * sensor B selected while REFSEL is low and BSEL high
-* passes 0.6 V, 2 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, the 2 uA ramp current either way, 2 kOhm (4 mV)
 XF3 IFORCE ON_B CSNB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
-* passes 0.6 V, 1 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, no DC current (INN is the amplifier's gate), 1 kOhm
 XN3 CSNB ON_B INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
 * R2 selected while REFSEL and BSEL are high
-* passes 0.6 V, 2 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, the 2 uA ramp current either way, 2 kOhm (4 mV)
 XF4 IFORCE ON_R2 R2PLATE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.16 ad=0.63 as=0.63 pd=4.9 ps=4.9
-* passes 0.6 V, 1 kOhm
+* d 0.61 g 1.62 s 0.6 b 0, no DC current (INN is the amplifier's gate), 1 kOhm
 XN4 R2PLATE ON_R2 INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.83 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
 * select inverters

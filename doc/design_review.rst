@@ -384,7 +384,8 @@ fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in th
        four of six runs under 55 deg). r2_three_units takes D's error to 0.60, 0.77 and 0.47 at tt,
        ss_cold and ff_hot. In the first CI run, on commit 9a33c42, R2's longer period at ss_cold left the
        reference run three whole periods where the post step averages four, so that run gave no value and
-       the fault was reported as not caught; the reference runs now last eight nominal periods. The mux's own run catches both on its ratio row (33.3% and 50%)
+       the fault was reported as not caught; the reference runs now last eight nominal periods. The mux's
+       own run catches both on its ratio row (33.3% and 50%)
    * - 33
      - In a drawn mux any fixed coupling from a switched plate to AOUT, or to a floating plate, adds to that
        branch's capacitance and is not ratioed.
@@ -395,5 +396,11 @@ fresh clone, and the mux's own run is ``signoff run signoff/cap_mux.toml`` in th
        (about 52 fF a unit with a full contact, 4.5% on the reference), and the AOUT bar spans the three
        core columns, so R1's plate has exactly twice R2's coupling to AOUT (21.2 and 10.6 fF).
      - The mux's own run: R1 / R2 within 0.037%, 0.034% and 0.041% of 2, the sensor branches within
-       0.016 fF. The sign-off run: the zero of D 3.5e-5, 0.8e-5 and 5.7e-5
+       0.016 fF. The sign-off run: the zero of D 3.5e-5, 0.8e-5 and 5.7e-5. The sensor row's fault,
+       sensor_b_on_sensor_a_select (sensor B's switches on sensor A's select, in the cell and in the
+       mirror that draws B's branch), fails it at every corner with a difference of 9999.8 fF, sensor A's
+       branch reading both sensors and B's none, while the ratio row still passes (``signoff run
+       signoff/cap_mux.toml`` on the commit that adds the fault). No fault plants an asymmetric strap of
+       a few fF, the case this row is written for: the switch row's channel cannot route sensor B's
+       branch other than as A's mirror image, so that slip was not drawn
 

@@ -74,15 +74,17 @@ AOUT peaks at 0.907 V and falls to 0.292 V.
 
 ## Matching under a linear gradient
 
-`make gradient`, on commit 001b2b7. Every drawn transistor of the mirror, the amplifier and the comparator
-gets a DC source in series with its gate of 10 mV/mm times its distance from the block's centre (positive
-for nfets, negative for pfets, so the threshold magnitude of both rises with x or y). The source's position
-is the drawn part's own, read from the positions file that each layout script writes, and a schematic
-device drawn as several parts is split into them. Each direction runs at +g and -g, and half the
-difference is printed, so that the square-law term and the systematic offset drop out. The arrangement of
-commit 52b050d is redrawn from that commit's layout scripts. The mirror's outputs are in % of IREF with
-every output at 0.6 V, the amplifier's offset is that of a unity-gain follower at 0.6 V, and the
-comparator's is its trip point against 0.9 V and 0.3 V. All runs are at tt.
+`make gradient`, on commit 001b2b7, and again on commit 6630507 after the amplifier's second stage was
+widened to 65 uA, which gave the same figures to the digits below. Every drawn transistor of the mirror,
+the amplifier and the comparator gets a DC source in series with its gate of 10 mV/mm times its distance
+from the block's centre (positive for nfets, negative for pfets, so the threshold magnitude of both rises
+with x or y). The source's position is the drawn part's own, read from the positions file that each
+layout script writes, and a schematic device drawn as several parts is split into them. Each direction
+runs at +g and -g, and half the difference is printed, so that the square-law term and the systematic
+offset drop out. The arrangement of commit 52b050d is redrawn from that commit's layout scripts. The
+mirror's outputs are in % of IREF with every output at 0.6 V, the amplifier's offset is that of a
+unity-gain follower at 0.6 V, and the comparator's is its trip point against 0.9 V and 0.3 V. All runs
+are at tt.
 
 | Block, figure | 52b050d, along x | 52b050d, along y | Now, along x | Now, along y |
 |---|---|---|---|---|
@@ -97,10 +99,11 @@ comparator's is its trip point against 0.9 V and 0.3 V. All runs are at tt.
 In the one-row mirror of 52b050d each output's error was set by the distance of its unit from the
 reference along the row, up to 1.2% of IUP at this gradient. In the common-centroid arrays every output
 shares the reference's centroid, and the largest figure left is 0.002% of IREF. The amplifier's pair and
-load arrays cut its gradient offset by a factor of 28. The comparator's input pair was ABBA in 52b050d too.
-Its gain pair and loads, which stood side by side there, are now common-centroid arrays, and its offset
-under the gradient fell from 0.02 to 0.005 mV. No run splits that figure between the arrays. The gradient is put on transistor gates only, so the load resistors' arrangement
-does not enter these figures.
+load arrays cut its gradient offset by a factor of 28. The comparator's input pair was ABBA in 52b050d
+too. Its gain pair and loads, which stood side by side there, are now common-centroid arrays, and its
+offset under the gradient fell from 0.02 to 0.005 mV. No run splits that figure between the arrays. The
+gradient is put on transistor gates only, so the load resistors' arrangement does not enter these
+figures, nor does cap_mux, whose matched parts are its MIM units.
 
 ## Bias at the end of the first period
 
