@@ -5,8 +5,8 @@ The plan was read against the specification before any circuit was drawn, by rea
 cases by hand. A second reading of the plan added cases 11 and 12. A reading of the first build, as
 netlists, benches and waveforms rerun at the corners, at crossings and with a half step, added cases 13
 to 18, a reading of the plan for the drawn core and the model added cases 19 to 23, and a reading of the drawn
-core added cases 24 to 28, 32 and 34, and the cases of the differential mode are 29 to 31 and 33. The
-tables keep
+core added cases 24 to 28, 32 and 34, and the cases of the differential mode are 29 to 31 and 33. A
+reading of the start-up bench's fixture added case 35. The tables keep
 every case that held, its severity, what was done about it and the run or test that covers it. Where the
 covering run has been made, its result is given with the command that made it.
 
@@ -334,6 +334,12 @@ configuration and the stability bench's reading of the CSP sweep, and each block
        draws every drawn block before its first simulation.
      - ``make converter`` on a fresh clone of commit 481154e with an empty HOME draws the five blocks,
        then prints 3.0650 us and 237.8 uW at tt, in 57 s
+   * - 35
+     - The start-up bench's IREF flows before VDD ramps. Arriving with VDD, it must first charge the
+       mirror's gates, failing the 20 us limit at tt and ss_cold.
+     - serious
+     - Datasheet and README state the condition; circuit unchanged.
+     - None: documents only
 
 The differential mode
 ---------------------

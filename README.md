@@ -37,7 +37,7 @@ and the plots.
 | Period change from 1.62 to 1.98 V | at most 0.3% | 0.069%, extracted | tt |
 | Drift at 5 pF from -40 to 85 C | at most 60 ppm/C | 29.4 ppm/C, extracted | tt |
 | Integrator phase margin, 2 and 10 pF, AOUT at 0.3, 0.6 and 0.9 V, each of the four branches selected with both sensors fitted | at least 55 deg | 64.4 deg (least, ff_hot, R1 selected), extracted (goal 60 deg); gain margin 20.8 dB | every corner |
-| Start-up to the first period within 1% | at most 20 us | 17.8 us (least margin, ss_cold), extracted | every corner |
+| Start-up to the first period within 1%, IREF flowing before the supply ramps | at most 20 us | 17.8 us (least margin, ss_cold), extracted | every corner |
 | Model period at 5 pF against the transistors | at most 0.5% | at most 0.028% (ff_hot) over the corners (goal 0.1%) | every corner |
 | Production count against 16 periods of the same waveform | at most 1 count | 0.23 to 0.29 counts, pass high | every corner |
 | Test logic bench, reset test | 0 failures, 0 unknown outputs | 0 failures in 129 checks, 0 unknown outputs | Icarus |

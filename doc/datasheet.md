@@ -30,7 +30,8 @@ Sensor B (5 pF, 0.5 pF from CSNB to VSS) is fitted in every bench and sensor A s
 otherwise. "Model" means capfreq/model.py with its parameters from block runs at the same corner. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 85 C, resistors and capacitors low). The bench drives VREF through 200 Ohm, IREF with 100 MOhm
-and 1 pF to VSS, and the clock through 50 Ohm with 1 ns edges.
+and 1 pF to VSS with the current flowing before the supply ramps, and the clock through 50 Ohm with
+1 ns edges.
 
 ## Pins
 
@@ -39,7 +40,7 @@ and 1 pF to VSS, and the clock through 50 Ohm with 1 ns edges.
 | VDD | supply | in | 1.62 to 1.98 V |
 | VSS | ground | in | 0 V |
 | VREF | analog | in | 1.2 V from at most 200 Ohm; the string draws about 10 uA |
-| IREF | analog current | in | 2 uA into the pin from a source of 100 MOhm or more |
+| IREF | analog current | in | 2 uA into the pin from a source of 100 MOhm or more, flowing before VDD ramps (see start-up) |
 | CSN | analog | in/out | sensor A's plate at the virtual ground, 0.6 V while selected; 2 to 10 pF to CSP |
 | CSNB | analog | in/out | sensor B's plate at the virtual ground, 0.6 V while selected; 2 to 10 pF to CSP |
 | CSP | analog | in/out | both sensors' common plate on the integrator output, 0.3 to 0.9 V triangle |
@@ -84,7 +85,7 @@ typical has one figure.
 | Period change, 1.62 to 1.98 V | | 0.069% | | 0.3% | extracted |
 | Drift, -40 to 85 C, box method (ppm/C) | | 29.4 | | 60 | extracted |
 | Supply power (uW) | | 263.6 | | 300 | extracted |
-| Start-up to the first period within 1% (us) | 15.0 (ff_hot) | 15.3 | 17.8 (ss_cold) | 20 | extracted |
+| Start-up to the first period within 1%, IREF flowing before the supply ramps (us) | 15.0 (ff_hot) | 15.3 | 17.8 (ss_cold) | 20 | extracted |
 | Integrator phase margin, 2 and 10 pF, each branch selected, both sensors fitted, least case (deg) | 64.4 (ff_hot) | 68.7 | 74.9 (ss_cold) | 55, goal 60 | extracted |
 | Integrator gain margin, least case (dB) | 20.8 (ff_hot) | 22.8 | 23.5 (ss_cold) | goal 10 | extracted |
 | Loop crossover, AOUT at 0.6 V, 2 to 10 pF (MHz) | 18.5 | 18.5 to 22.5 | 23.9 | | extracted |
@@ -94,6 +95,10 @@ typical has one figure.
 | Production count, reference selected, 10 pF sensor fitted | 436 (ff_hot) | 493 | 551 (ss_cold) | pass high at every corner, tt within 3% of 480 | extracted with the logic in d_cosim |
 | Production count against 16 periods of the same waveform (counts) | 0.23 | 0.29 | 0.29 | 1 | extracted with the logic in d_cosim |
 | Time from the supply ramp to done (us) | 54.9 (ff_hot) | 64.8 | 77.7 (ss_cold) | within the 100 us run | extracted with the logic in d_cosim |
+
+If IREF arrives together with the supply, the oscillator still starts at every corner, but the 2 uA
+alone must first charge the bias mirror's gates, and start-up then fails the 20 us limit at tt and
+ss_cold.
 
 The period at typical is 68 ns above the nominal 3.0 us. The model splits it into 34 ns of comparator
 delay (7.8 ns at the upper threshold and 9.2 ns at the lower one, each counted twice), 27 ns of loop lag
