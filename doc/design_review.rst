@@ -335,11 +335,11 @@ configuration and the stability bench's reading of the CSP sweep, and each block
      - ``make converter`` on a fresh clone of commit 481154e with an empty HOME draws the five blocks,
        then prints 3.0650 us and 237.8 uW at tt, in 57 s
    * - 35
-     - The start-up bench's IREF flows before VDD ramps. Arriving with VDD, it must first charge the
-       mirror's gates, failing the 20 us limit at tt and ss_cold.
+     - IREF flows before VDD ramps in the start-up bench; arriving with VDD, it must charge the
+       mirror's gates, failing 20 us at tt and ss_cold.
      - serious
-     - Datasheet and README state the condition; circuit unchanged.
-     - None: documents only
+     - Datasheet and README name the condition.
+     - None: no bench applies IREF with VDD
 
 The differential mode
 ---------------------
